@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# Makefile  project build and test targets
+# ---------------------------------------------------------------------------
+
+BUILD    := build
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/athbridge.toml
+
+.PHONY: all check test signoff conversion check-tcl clean
+
+all: sequencer
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+# Unit tests first, then the whole sign-off. Only SIGNOFF PASS is signed off;
+# SIGNOFF OPEN means that every failing item is in signoff/pending.
+check: test signoff
+
+test: check-tcl check-rtl lint-rtl
+
+check-tcl:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Reduced conversion at typical, both ends of the range.
+conversion: all
+	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at imbalance=-0.02,0.02
+
+clean:
+	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+
+SEQUENCER_RTL   := rtl/sequencer.sv
+SEQUENCER_TB    := tests/sequencer_tb.sv
+SEQUENCER_LIB   := $(BUILD)/sequencer.so
+SEQUENCER_WORK  := $(BUILD)/vlnggen
+SEQUENCER_LIBS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+SEQUENCER_CELLS := $(SEQUENCER_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: sequencer check-rtl lint-rtl synth-rtl sequencer-cosim
+
+sequencer: $(SEQUENCER_LIB)
+
+# Given only a .sv source, vlnggen names its library ".so" and its work
+# folder "_obj_dir" in the current folder, so it runs in a folder of its own
+# and the library is renamed. ngspice exits 0 even when vlnggen stops, so
+# the missing library is what fails the rule.
+$(SEQUENCER_LIB): $(SEQUENCER_RTL)
+	rm -rf $(SEQUENCER_WORK) $@
+	mkdir -p $(SEQUENCER_WORK)
+	cd $(SEQUENCER_WORK) && ngspice vlnggen $(CURDIR)/$(SEQUENCER_RTL)
+	mv $(SEQUENCER_WORK)/.so $@
+
+# The RTL has no timescale of its own and takes the testbench's.
+check-rtl:
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/sequencer_tb.vvp $(SEQUENCER_TB) $(SEQUENCER_RTL)
+	vvp -n -N $(BUILD)/sequencer_tb.vvp
+
+lint-rtl:
+	verilator --lint-only -Wall $(SEQUENCER_RTL)
+
+synth-rtl:
+	mkdir -p $(BUILD)
+	yosys -q -l $(BUILD)/sequencer_synth.log \
+	  -p 'read_slang $(SEQUENCER_RTL); synth -top sequencer; dfflibmap -liberty $(SEQUENCER_CELLS); abc -liberty $(SEQUENCER_CELLS); opt_clean; tee -o $(BUILD)/sequencer_cells.txt stat -liberty $(SEQUENCER_CELLS)'
+
+# Plain ngspice run of the co-simulation bench at the typical supplies, with
+# $ROOT written in as signoff does.
+sequencer-cosim: $(SEQUENCER_LIB)
+	mkdir -p $(BUILD)/sequencer_cosim
+	sed 's|$$ROOT|$(CURDIR)|g; 1a .param vdd=3.3 vddd=1.2' benches/sequencer_cosim.sp > $(BUILD)/sequencer_cosim/run.sp
+	cd $(BUILD)/sequencer_cosim && ngspice -b run.sp > run.log 2>&1; status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status

@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# conversion_post.tcl  figures of one reduced conversion run
+# ---------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl outdecode.tcl]
+
+proc require_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "conversion_post: $name is not set"
+    }
+    return $::env($name)
+}
+
+set folder    [require_env SIGNOFF_DIR]
+set vdda      [require_env SIGNOFF_VDD]
+set vddd      [require_env SIGNOFF_VDDD]
+set imbalance [require_env SIGNOFF_IMBALANCE]
+
+set table [outdecode::read_table [file join $folder conversion.dat]]
+set time  [outdecode::column $table time]
+
+# ---------------------------------------------------------------------------
+# Frame and M3
+# ---------------------------------------------------------------------------
+set rises [outdecode::crossings $time [outdecode::column $table v(out)] [expr {$vddd / 2}] rise]
+set trips [outdecode::crossings $time [outdecode::column $table cmp] [expr {$vddd / 2}] rise]
+set frame [outdecode::decode $rises]
+set m3    [outdecode::m3 $frame]
+set ideal [expr {32.0 * $imbalance}]
+
+puts [format "tph3_us = %.6f" [expr {[dict get $frame tph3] * 1e6}]]
+puts [format "tph1_us = %.6f" [expr {[dict get $frame tph1] * 1e6}]]
+puts [format "tph2_us = %.6f" [expr {[dict get $frame tph2] * 1e6}]]
+puts [format "m3 = %.7f" $m3]
+puts [format "m3_error_ppm = %.2f" [expr {abs($m3 - $ideal) / 1.28 * 1e6}]]
+puts "frame_errors = [outdecode::frame_errors $frame $trips]"
+
+# ---------------------------------------------------------------------------
+# Settling residuals in the signal phase
+# ---------------------------------------------------------------------------
+set from [dict get $frame signal_at]
+set to   [dict get $frame reference_at]
+proc within {instants from to} {
+    lmap instant $instants {expr {$instant >= $from && $instant < $to ? $instant : [continue]}}
+}
+set s1_opens [within [outdecode::crossings $time [outdecode::column $table s1] [expr {$vdda / 2}] fall] $from $to]
+set s2_opens [within [outdecode::crossings $time [outdecode::column $table s2] [expr {$vdda / 2}] fall] $from $to]
+set inp_residual [outdecode::worst [outdecode::sample $time [outdecode::column $table inp_residual] $s1_opens]]
+set inn_residual [outdecode::worst [outdecode::sample $time [outdecode::column $table inn_residual] $s2_opens]]
+puts [format "inp_residual_uv = %.3f" [expr {$inp_residual * 1e6}]]
+puts [format "inn_residual_uv = %.3f" [expr {$inn_residual * 1e6}]]
+
+# ---------------------------------------------------------------------------
+# Lowest X and VG over the run
+# ---------------------------------------------------------------------------
+puts [format "x_min_v = %.4f"  [tcl::mathfunc::min {*}[outdecode::column $table x]]]
+puts [format "vg_min_v = %.4f" [tcl::mathfunc::min {*}[outdecode::column $table vg]]]

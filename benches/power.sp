@@ -1,0 +1,68 @@
+supply power over a reduced conversion
+* ---------------------------------------------------------------------------
+* power.sp  VDDA and VDDD power over one reduced frame
+* ---------------------------------------------------------------------------
+.include spice/top.sp
+.include benches/bridge_fixture.sp
+
+* ---------------------------------------------------------------------------
+* Supplies, reference and bridge
+* ---------------------------------------------------------------------------
+vdda    vdda 0 {vdd}
+vddd    vddd 0 {vddd}
+vref    vref 0 {vdd}
+iref    vref iref 10u
+* reference source impedance and pin capacitance
+riref   vref iref 10meg
+ciref   iref 0    2p
+xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x=0.02 vbridge={vdd}
+
+* ---------------------------------------------------------------------------
+* Logic inputs
+* ---------------------------------------------------------------------------
+vrst    rst_src  0 pwl(0 0 1u 0 1.002u {vddd})
+ven     en_src   0 {vddd}
+vfast   fast_src 0 {vddd}
+rrst    rst_src  rst_n 1k
+ren     en_src   en    1k
+rfast   fast_src fast  1k
+
+* The sequencer is a digital model, so its clock comes from a digital source.
+vclk    clk_ctl 0 0
+aclk    clk_ctl clk_d clock_source
+.model clock_source d_osc (cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+
+* ---------------------------------------------------------------------------
+* Device
+* ---------------------------------------------------------------------------
+.model seq_model d_cosim (simulation="$ROOT/build/sequencer.so")
+xdut    vdda vddd 0 sensep sensen inp inn iref clk_d rst_n en fast out athbridge
+cout    out 0 10p
+
+.ic v(xdut.vint)=1.35 v(xdut.vg)=0.5
+
+.param tstop = 0.9m
+
+* operating point aids for the break-before-make latches
+.nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
+
+.tran 20n {tstop} 0 200n
+
+* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7. The
+* 200 ns step limit lets the quiet ramp between sequences pass quickly.
+.options method=gear xtrtol=7
+.control
+save v(out) vdda#branch vddd#branch
+run
+meas tran vdda_avg avg vdda#branch from=20u to=0.9m
+meas tran vddd_avg avg vddd#branch from=20u to=0.9m
+meas tran vdda_v avg v(vdda) from=20u to=0.9m
+meas tran vddd_v avg v(vddd) from=20u to=0.9m
+let vdda_mw = -vdda_avg*vdda_v*1e3
+let vddd_mw = -vddd_avg*vddd_v*1e3
+let total = vdda_mw + vddd_mw
+echo "vdda_mw = $&vdda_mw"
+echo "vddd_mw = $&vddd_mw"
+echo "total_mw = $&total"
+.endc
+.end

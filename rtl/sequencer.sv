@@ -1,0 +1,223 @@
+// ---------------------------------------------------------------------------
+// sequencer.sv  phase sequencer and trip latch
+// ---------------------------------------------------------------------------
+
+module sequencer (
+  input  logic [4:0]  in,
+  output logic [17:0] out
+);
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+
+  // phase numbers
+  localparam logic [1:0] SIGNAL    = 2'd1;
+  localparam logic [1:0] REFERENCE = 2'd2;
+  localparam logic [1:0] OFFSET    = 2'd3;
+
+  // clocks after s rises
+  localparam logic [4:0] DUMP      = 5'd2;
+  localparam logic [4:0] CLEAR     = 5'd10;
+  localparam logic [4:0] SAMPLE    = 5'd11;
+  localparam logic [4:0] SELECT    = 5'd12;
+  localparam logic [4:0] LOAD      = 5'd13;
+  localparam logic [4:0] READY     = 5'd21;
+
+  // ---------------------------------------------------------------------------
+  // Ports
+  // ---------------------------------------------------------------------------
+
+  logic clk, rst_n, en, fast, cmp;
+
+  assign {clk, rst_n, en, fast, cmp} = in;
+
+  logic       out_pin, power_down, s, up_open, dn;
+  logic [4:1] sel;
+  logic [8:0] tap;
+
+  // UP is kept and sent as its complement, so every register and output
+  // of the parked state is zero. d_cosim and Verilator start from zeros
+  // before the first reset edge, and the analog side then sees no glitch.
+  assign out = {out_pin, power_down, s, up_open, dn, sel, tap};
+
+  // ---------------------------------------------------------------------------
+  // Reset
+  // ---------------------------------------------------------------------------
+
+  // EN low is a reset like RST_N. Both assert at once and release on the
+  // second clock. The bias power-down follows EN alone, unclocked, so a
+  // reset by RST_N keeps the integrator biased near its operating point.
+  // It is active high so that an all-zero output word leaves the bias on.
+  logic reset_request_n, reset_meta_n, reset_n;
+
+  assign reset_request_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge reset_request_n)
+    if (!reset_request_n) {reset_n, reset_meta_n} <= 2'b00;
+    else                  {reset_n, reset_meta_n} <= {reset_meta_n, 1'b1};
+
+  assign power_down = ~en;
+
+  // ---------------------------------------------------------------------------
+  // Trip latch and OUT
+  // ---------------------------------------------------------------------------
+
+  logic trip_edge, trip_force, trip, clear_n, level_next;
+
+  // set by the comparator edge itself, so later edges find it set
+  always_ff @(posedge cmp or negedge clear_n)
+    if (!clear_n) trip_edge <= 1'b0;
+    else          trip_edge <= 1'b1;
+
+  // A comparator edge that arrives while the clear is applied is lost, and
+  // so is one that came during reset. trip_force sets the latch from the
+  // clock domain when CMP is found high with the latch clear, so the
+  // sequencer cannot wait for an edge that will never come.
+  assign trip = trip_edge | trip_force;
+
+  // OUT loads a prepared level and never toggles. level_next moves only in
+  // step 7, well before the trip that reads it, so OUT sees a settled level.
+  always_ff @(posedge trip or negedge reset_n)
+    if (!reset_n) out_pin <= 1'b0;
+    else          out_pin <= level_next;
+
+  // ---------------------------------------------------------------------------
+  // Synchronisers
+  // ---------------------------------------------------------------------------
+
+  logic [1:0] trip_sync, cmp_sync, fast_sync;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      trip_sync <= 2'b00;
+      cmp_sync  <= 2'b00;
+      fast_sync <= 2'b00;
+    end else begin
+      trip_sync <= {trip_sync[0], trip};
+      cmp_sync  <= {cmp_sync[0],  cmp};
+      fast_sync <= {fast_sync[0], fast};
+    end
+
+  // ---------------------------------------------------------------------------
+  // Interval selection
+  // ---------------------------------------------------------------------------
+
+  logic [1:0] phase, phase_next;
+  logic [9:0] count, count_next;
+  logic       fast_mode, last_interval;
+
+  assign last_interval = fast_mode ? &count[4:0] : &count;
+
+  always_comb begin
+    phase_next = phase;
+    count_next = count + 10'd1;
+    if (last_interval) begin
+      count_next = '0;
+      case (phase)
+        OFFSET:  phase_next = SIGNAL;
+        SIGNAL:  phase_next = REFERENCE;
+        default: phase_next = OFFSET;
+      endcase
+    end
+  end
+
+  // pair k = count mod 32 picks Ci k mod 4 + 1 and piece k div 4 + 1
+  function automatic logic [4:1] select_caps(logic [1:0] p, logic [1:0] cap);
+    case (p)
+      SIGNAL:    return 4'b1111;
+      REFERENCE: return 4'b0001 << cap;
+      default:   return 4'b0000;
+    endcase
+  endfunction
+
+  function automatic logic [8:0] select_tap(logic [1:0] p, logic [2:0] piece);
+    case (p)
+      SIGNAL:    return 9'b0_0000_0001;
+      REFERENCE: return 9'b0_0000_0010 << piece;
+      default:   return 9'b0_0000_0000;
+    endcase
+  endfunction
+
+  // offset intervals flip OUT every N/4, the others every N/2
+  logic half_next, quarter_next, level_new;
+
+  assign half_next    = fast_mode ? count_next[4] : count_next[9];
+  assign quarter_next = fast_mode ? count_next[3] : count_next[8];
+  assign level_new    = (phase_next == OFFSET) ? !quarter_next : !half_next;
+
+  // ---------------------------------------------------------------------------
+  // Interval sequence
+  // ---------------------------------------------------------------------------
+
+  logic [4:0] seq_clock, seq_clock_next;
+  logic       start, clearing, waiting;
+
+  assign seq_clock_next = seq_clock + 5'd1;
+  assign start          = trip_sync[1] && seq_clock == READY;
+  assign waiting        = seq_clock > LOAD;
+
+  // The clear is skipped while CMP is still high, so an integrator below
+  // threshold gets back-to-back dumps instead of a deadlock.
+  assign clearing = seq_clock_next == CLEAR && !cmp_sync[1];
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      seq_clock  <= LOAD;
+      s          <= 1'b0;
+      up_open    <= 1'b0;
+      dn         <= 1'b0;
+      sel        <= '0;
+      tap        <= '0;
+      phase      <= OFFSET;
+      count      <= '0;
+      fast_mode  <= 1'b1;
+      level_next <= 1'b1;
+      clear_n    <= 1'b0;
+      trip_force <= 1'b0;
+    end else begin
+
+      // step counter
+      if (start)
+        seq_clock <= '0;
+      else if (seq_clock != READY)
+        seq_clock <= seq_clock_next;
+
+      // switch steps
+      if (start)
+        s <= 1'b1;
+
+      if (seq_clock_next == DUMP) begin
+        up_open <= 1'b1;
+        dn <= 1'b1;
+      end
+
+      if (seq_clock_next == SAMPLE)
+        s <= 1'b0;
+
+      if (seq_clock_next == SELECT) begin
+        dn         <= 1'b0;
+        phase      <= phase_next;
+        count      <= count_next;
+        sel        <= select_caps(phase_next, count_next[1:0]);
+        tap        <= select_tap(phase_next, count_next[4:2]);
+        level_next <= level_new;
+      end
+
+      if (seq_clock_next == LOAD)
+        up_open <= 1'b0;
+
+      // trip latch control
+      clear_n <= !clearing;
+
+      if (clearing)
+        trip_force <= 1'b0;
+      else if (waiting && cmp_sync[1] && !trip_sync[1])
+        trip_force <= 1'b1;
+
+      // FAST is followed until the first interval of the frame starts
+      if (phase == OFFSET && count == '0 && waiting)
+        fast_mode <= fast_sync[1];
+    end
+
+endmodule

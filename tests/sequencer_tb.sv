@@ -1,0 +1,540 @@
+`timescale 1ns / 1ps
+
+// ---------------------------------------------------------------------------
+// sequencer_tb.sv  self-checking testbench for the phase sequencer
+// ---------------------------------------------------------------------------
+
+module sequencer_tb;
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+
+  localparam real PERIOD  = 250.0;      // ns
+  localparam real SLOPE   = 8.125e-5;   // V/ns, Iint 1.3 uA on Cint 16 pF
+  localparam real VTH     = 1.2;        // V
+  localparam real VLOW    = 0.2;        // V, lower rail of the integrator
+  localparam real DELAY   = 100.0;      // ns, comparator
+  localparam real PACKET  = 0.6537;     // V, offset packet (8.05 us)
+  localparam real PER_CAP = 0.0821;     // V, each selected Ci (1.01 us)
+  localparam real QUIET   = 500_000.0;  // ns without an interval that counts as a deadlock
+
+  localparam int  OFFSET    = 3;
+  localparam int  SIGNAL    = 1;
+  localparam int  REFERENCE = 2;
+
+  // ---------------------------------------------------------------------------
+  // Device under test
+  // ---------------------------------------------------------------------------
+
+  // RST_N starts unknown, so its first assertion is an edge that the
+  // asynchronous reset sees, as it would at power-up.
+  logic clk   = 1'b0;
+  logic rst_n;
+  logic en    = 1'b1;
+  logic fast  = 1'b1;
+  logic cmp_ideal = 1'b0, cmp_model = 1'b0, mask = 1'b0, spike = 1'b0;
+
+  wire cmp = (cmp_model & ~mask) | spike;
+
+  wire [17:0] out;
+
+  sequencer dut (
+    .in  ({clk, rst_n, en, fast, cmp}),
+    .out (out)
+  );
+
+  wire       out_pin = out[17];
+  wire       ena     = !out[16];
+  wire       running = dut.reset_n;
+  wire       s       = out[15];
+  wire       up      = !out[14];
+  wire       dn      = out[13];
+  wire [4:1] sel     = out[12:9];
+  wire [8:0] tap     = out[8:0];
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int edges = 0;
+
+  always @(posedge clk) edges++;
+
+  // ---------------------------------------------------------------------------
+  // Integrator and comparator stand-in
+  // ---------------------------------------------------------------------------
+
+  // Vint is kept as a value at a reference time and the crossing time that
+  // follows from it, so intervals are exact and independent of the clock.
+  real vint_ref = 1.5, t_ref = 0.0, t_cross = 1.0e9;
+
+  function automatic real vint_now();
+    real v;
+    v = vint_ref - SLOPE * ($realtime - t_ref);
+    return (v < VLOW) ? VLOW : v;
+  endfunction
+
+  task automatic integrator_set(real v);
+    vint_ref = v;
+    t_ref    = $realtime;
+    t_cross  = (v > VTH) ? t_ref + (v - VTH) / SLOPE : t_ref;
+  endtask
+
+  always @(posedge dn) integrator_set(vint_now() + PACKET + PER_CAP * $countones(sel));
+
+  // Poll every 50 ns and wake at the crossing itself. The 0.5 ps margin
+  // absorbs the rounding of delays to 1 ps, which would otherwise leave the
+  // loop spinning at zero delay just short of the crossing.
+  always begin
+    cmp_ideal = ($realtime >= t_cross - 0.0005);
+    if (cmp_ideal)
+      @(t_cross);
+    else if (t_cross - $realtime > 50.0)
+      #50.0;
+    else
+      #(t_cross - $realtime);
+  end
+
+  always @(cmp_ideal) cmp_model <= #(DELAY) cmp_ideal;
+
+  // ---------------------------------------------------------------------------
+  // Reference model
+  // ---------------------------------------------------------------------------
+
+  function automatic logic [4:1] expected_sel(int phase, int count);
+    case (phase)
+      SIGNAL:    return 4'b1111;
+      REFERENCE: return 4'b0001 << (count % 4);
+      default:   return 4'b0000;
+    endcase
+  endfunction
+
+  function automatic logic [8:0] expected_tap(int phase, int count);
+    case (phase)
+      SIGNAL:    return 9'b1;
+      REFERENCE: return 9'b1 << ((count % 32) / 4 + 1);
+      default:   return 9'b0;
+    endcase
+  endfunction
+
+  function automatic logic expected_level(int phase, int count, int n);
+    if (phase == OFFSET)
+      return (count < n / 4) || (count >= n / 2 && count < 3 * n / 4);
+    return count < n / 2;
+  endfunction
+
+  int model_phase = OFFSET, model_count = 0, model_n = 32;
+
+  // ---------------------------------------------------------------------------
+  // Bookkeeping
+  // ---------------------------------------------------------------------------
+
+  int  errors = 0, step_errors = 0, sequences = 0, trips = 0, forced = 0;
+  int  unknown_outputs = 0;
+  int  restart = 0, seq_index = 0;
+  int  trip_edge = -100, last_start = -100;
+  real last_start_time = 0.0;
+
+  task automatic fail(string what);
+    errors++;
+    if (errors <= 4)
+      $display("        %0.3f us: %s", $realtime / 1000.0, what);
+  endtask
+
+  // OUT edges with the interval that each one starts
+  localparam int EDGES = 4096;
+
+  real edge_time    [EDGES];
+  int  edge_index   [EDGES];
+  int  edge_value   [EDGES];
+  int  edge_restart [EDGES];
+  int  edge_count = 0;
+
+  always @(out_pin)
+    if (edge_count < EDGES && running) begin
+      edge_time[edge_count]    = $realtime;
+      edge_index[edge_count]   = seq_index;
+      edge_value[edge_count]   = out_pin;
+      edge_restart[edge_count] = restart;
+      edge_count++;
+    end
+
+  // reset and restart
+  always @(running)
+    if (!running) begin
+      model_phase = OFFSET;
+      model_count = 0;
+    end else begin
+      // the first start is due 9 clocks after the reset release at the earliest
+      restart++;
+      seq_index  = 0;
+      last_start = edges - 13;
+      last_start_time = $realtime;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Continuous checks
+  // ---------------------------------------------------------------------------
+
+  // known outputs, parked while in reset
+  always @(posedge clk) begin
+    #1;
+    if ($isunknown(out)) begin
+      unknown_outputs++;
+      fail($sformatf("unknown output %b", out));
+    end
+    else if (!running && {out[17], out[15:0]} !== 17'b0_0000_0000_0000_0000)
+      fail($sformatf("outputs not parked in reset: %b", out));
+    else if (ena !== en)
+      fail($sformatf("bias enable %b with EN %b", ena, en));
+  end
+
+  // OUT takes the level of the interval that the trip starts
+  always @(posedge dut.trip) begin
+    trip_edge = edges;
+    trips++;
+    #0.5;
+    if (out_pin !== expected_level(model_phase, model_count, model_n))
+      fail($sformatf("OUT %b at the trip of phase %0d interval %0d",
+                     out_pin, model_phase, model_count));
+  end
+
+  always @(posedge dut.trip_force) forced++;
+
+  // interval sequence, counted in clock edges from the rise of s
+  task automatic step_fail(string what);
+    step_errors++;
+    fail(what);
+  endtask
+
+  always @(posedge s) begin : sequence_check
+    int         base, expected_start;
+    logic [4:1] sel_held;
+    logic [8:0] tap_held;
+    logic       cmp_seen, want_s, want_up, want_dn;
+
+    base = edges;
+    expected_start = (trip_edge + 3 > last_start + 22) ? trip_edge + 3 : last_start + 22;
+    if (base != expected_start)
+      step_fail($sformatf("s rose at edge %0d, expected %0d", base, expected_start));
+    last_start      = base;
+    last_start_time = $realtime;
+    sequences++;
+    seq_index++;
+
+    if (model_phase == OFFSET && model_count == 0)
+      model_n = fast ? 32 : 1024;
+
+    #1;
+    if (sel !== expected_sel(model_phase, model_count) ||
+        tap !== expected_tap(model_phase, model_count))
+      step_fail($sformatf("selection %b %b in phase %0d interval %0d",
+                          sel, tap, model_phase, model_count));
+    if (!up || dn)
+      step_fail("up or dn moved with s");
+    sel_held = sel;
+    tap_held = tap;
+
+    for (int k = 1; k <= 21; k++) begin
+      @(posedge clk);
+      if (k == 8)
+        cmp_seen = cmp;
+      #1;
+      if (!running)
+        break;
+
+      want_s  = (k <= 10);
+      want_up = (k == 1) || (k >= 13);
+      want_dn = (k >= 2) && (k <= 11);
+      if (s !== want_s || up !== want_up || dn !== want_dn)
+        step_fail($sformatf("clock %0d: s up dn = %b%b%b, expected %b%b%b",
+                            k, s, up, dn, want_s, want_up, want_dn));
+
+      if (k == 10 && dut.trip !== cmp_seen)
+        step_fail($sformatf("trip latch %b after the clear with CMP %b", dut.trip, cmp_seen));
+
+      if (k == 12) begin
+        model_count++;
+        if (model_count == model_n) begin
+          model_count = 0;
+          model_phase = (model_phase == OFFSET) ? SIGNAL :
+                        (model_phase == SIGNAL) ? REFERENCE : OFFSET;
+        end
+        sel_held = expected_sel(model_phase, model_count);
+        tap_held = expected_tap(model_phase, model_count);
+      end
+
+      if (sel !== sel_held || tap !== tap_held)
+        step_fail($sformatf("clock %0d: selection %b %b, expected %b %b",
+                            k, sel, tap, sel_held, tap_held));
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Helpers
+  // ---------------------------------------------------------------------------
+
+  task automatic reset_and_run(real v0);
+    rst_n = 1'b0;
+    en    = 1'b1;
+    mask  = 1'b0;
+    spike = 1'b0;
+    repeat (4) @(posedge clk);
+    integrator_set(v0);
+    #37.0;
+    rst_n = 1'b1;
+    wait (running);
+  endtask
+
+  task automatic run_to(int index);
+    while (seq_index < index) begin
+      #1000.0;
+      if (running && $realtime - last_start_time > QUIET) begin
+        fail($sformatf("no interval for %0.0f us at index %0d", QUIET / 1000.0, seq_index));
+        return;
+      end
+    end
+  endtask
+
+  // Frame from interval base of the present restart: OUT edges exactly at
+  // the phase and quarter boundaries, and the tester's ratio.
+  task automatic decode(int base, int n, output int misses, output real ratio);
+    int  want_index [9];
+    int  want_value [9];
+    real at [9];
+    int  found;
+
+    want_index = '{0, n / 4, n / 2, 3 * n / 4, n, 3 * n / 2, 2 * n, 5 * n / 2, 3 * n};
+    want_value = '{1, 0, 1, 0, 1, 0, 1, 0, 1};
+    misses = 0;
+    found  = 0;
+    for (int i = 0; i < edge_count; i++)
+      if (edge_restart[i] == restart && edge_index[i] >= base && edge_index[i] <= base + 3 * n) begin
+        if (found < 9 && edge_index[i] == base + want_index[found] && edge_value[i] == want_value[found])
+          at[found] = edge_time[i];
+        else
+          misses++;
+        found++;
+      end
+    if (found != 9)
+      misses++;
+    ratio = 0.0;
+    if (misses == 0)
+      ratio = ((at[6] - at[4]) - (at[4] - at[0])) / ((at[8] - at[6]) - (at[4] - at[0]));
+  endtask
+
+  function automatic logic ratio_ok(real ratio);
+    return ratio > 4.0 - 1.0e-6 && ratio < 4.0 + 1.0e-6;
+  endfunction
+
+  int    passed = 0, failed = 0;
+  string current = "";
+
+  task automatic report(string detail);
+    if (errors == 0) begin
+      passed++;
+      $display("PASS  %-42s %s", current, detail);
+    end else begin
+      failed++;
+      $display("FAIL  %-42s %s, %0d errors", current, detail, errors);
+    end
+    errors = 0;
+  endtask
+
+  // A hang counts as a failure of the case in progress.
+  localparam real LIMIT = 100.0e6;  // ns
+
+  initial begin
+    #(LIMIT);
+    failed++;
+    $display("FAIL  %-42s timed out at %0.0f ms, later cases not run", current, LIMIT / 1.0e6);
+    $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $stop(0);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  int   misses, trips_before, seq_before, forced_before, first_misses;
+  real  ratio;
+
+  task automatic settle_on_start();
+    @(posedge s);
+    #1.0;
+  endtask
+
+  initial begin
+
+    // reset and unknowns
+    current = "reset: parked and no unknown output";
+    #1.0 rst_n = 1'b0;
+    #1.0;
+    if ($isunknown(out))
+      unknown_outputs++;
+    if ($isunknown(out) || out !== {1'b0, !en, 16'b0000_0000_0000_0000})
+      fail($sformatf("outputs at reset %b", out));
+    repeat (3) @(posedge clk);
+    en    = 1'b0;
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #1.0;
+    if (out !== 18'b01_0000_0000_0000_0000)
+      fail($sformatf("outputs with EN low %b", out));
+    reset_and_run(VTH + 0.3);
+    repeat (12) @(posedge clk);
+    report("RST_N low, then EN low");
+
+    // two fast frames
+    current = "fast frames: offset, signal, reference";
+    reset_and_run(VTH + 0.3);
+    trips_before = trips;
+    run_to(2 * 96);
+    settle_on_start();
+    if (trips - trips_before != seq_index)
+      fail($sformatf("%0d trips for %0d intervals", trips - trips_before, seq_index));
+    decode(0, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 0: %0d misses, ratio %0.7f", misses, ratio));
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
+    report($sformatf("32 intervals a phase, ratio %0.7f", ratio));
+
+    // double pulse at a trip
+    current = "cmp double pulse 20 ns apart";
+    reset_and_run(VTH + 0.3);
+    run_to(40);
+    settle_on_start();
+    trips_before = trips;
+    seq_before   = seq_index;
+    @(posedge cmp_model);
+    #10.0 mask = 1'b1;
+    #10.0 mask = 1'b0;
+    run_to(2 * 96);
+    settle_on_start();
+    if (trips - trips_before != seq_index - seq_before)
+      fail($sformatf("%0d trips for %0d intervals", trips - trips_before, seq_index - seq_before));
+    decode(0, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 0: %0d misses, ratio %0.7f", misses, ratio));
+    report($sformatf("one interval, ratio %0.7f", ratio));
+
+    // A trip pulse of 60 ns, after which the comparator stays low until
+    // the dump, or for 10 us when no dump comes.
+    current = "cmp single 60 ns pulse";
+    reset_and_run(VTH + 0.3);
+    run_to(50);
+    settle_on_start();
+    trips_before = trips;
+    seq_before   = seq_index;
+    @(posedge cmp_model);
+    #60.0 mask = 1'b1;
+    fork
+      @(negedge cmp_model);
+      #10_000.0;
+    join_any
+    disable fork;
+    mask = 1'b0;
+    run_to(2 * 96);
+    settle_on_start();
+    if (trips - trips_before != seq_index - seq_before)
+      fail($sformatf("%0d trips for %0d intervals", trips - trips_before, seq_index - seq_before));
+    decode(0, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 0: %0d misses, ratio %0.7f", misses, ratio));
+    report($sformatf("one interval, ratio %0.7f", ratio));
+
+    // spurious pulse in step 9
+    current = "cmp spurious 60 ns pulse while sampling";
+    reset_and_run(VTH + 0.3);
+    run_to(45);
+    settle_on_start();
+    #6000.0 spike = 1'b1;
+    #60.0   spike = 1'b0;
+    run_to(2 * 96 + 1);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
+    report($sformatf("frame 1 ratio %0.7f", ratio));
+
+    // comparator edge while the clear is applied, then CMP high for 20 us
+    current = "cmp rising inside the latch clear";
+    reset_and_run(VTH + 0.3);
+    run_to(10);
+    forced_before = forced;
+    @(posedge s);
+    repeat (10) @(posedge clk);
+    #10.0     spike = 1'b1;
+    #20_000.0 spike = 1'b0;
+    run_to(2 * 96 + 1);
+    if (forced == forced_before)
+      fail("latch was not set from the clock domain");
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
+    report($sformatf("frame 1 ratio %0.7f", ratio));
+
+    // EN low for 40 us from the dump of signal interval 12
+    current = "EN pulse mid-phase with CMP stuck high";
+    reset_and_run(VTH + 0.3);
+    run_to(32 + 12);
+    @(posedge dut.trip);
+    #1000.0 en = 1'b0;
+    #40_000.0;
+    if (!cmp)
+      fail("integrator did not reach its rail");
+    en = 1'b1;
+    wait (running);
+    run_to(2 * 96 + 1);
+    decode(0, 32, first_misses, ratio);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1 after EN: %0d misses, ratio %0.7f", misses, ratio));
+    if (first_misses != 0)
+      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
+    else
+      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+
+    // FAST toggled 3 us into the first interval of every phase
+    current = "FAST toggled at each phase boundary";
+    fast = 1'b1;
+    reset_and_run(VTH + 0.3);
+    fork
+      forever begin
+        @(posedge s);
+        if (model_count == 0)
+          #3000.0 fast = ~fast;
+      end
+      run_to(96 + 3072 + 96 + 1);
+    join_any
+    disable fork;
+    decode(0, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 0 (N = 32): %0d misses, ratio %0.7f", misses, ratio));
+    decode(96, 1024, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1 (N = 1024): %0d misses, ratio %0.7f", misses, ratio));
+    decode(96 + 3072, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 2 (N = 32): %0d misses, ratio %0.7f", misses, ratio));
+    fast = 1'b1;
+    report("frames of 32, 1024 and 32 intervals a phase");
+
+    // every sequence of the cases above
+    current = "interval step timing";
+    errors  = step_errors;
+    report($sformatf("%0d sequences", sequences));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
+
+    // Run with vvp -N, which turns this $stop into a non-zero exit.
+    if (failed != 0)
+      $stop(0);
+    $finish(0);
+  end
+
+endmodule
