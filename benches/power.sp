@@ -46,10 +46,11 @@ cout    out 0 10p
 * operating point aids for the break-before-make latches
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
 
-.tran 20n {tstop} 0 200n
+.tran 20n {tstop} 0 50n
 
-* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7. The
-* 200 ns step limit lets the quiet ramp between sequences pass quickly.
+* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7. A
+* step limit above 50 ns stopped runs with 'timestep too small' at the
+* switching events of the control lines.
 .options method=gear xtrtol=7
 .control
 save v(out) vdda#branch vddd#branch

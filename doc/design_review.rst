@@ -97,3 +97,41 @@ the run or test that covers it.
      - FAST is taken at each frame start, and RST_N and EN restart with an
        offset phase.
      - tests/sequencer_tb.sv, FAST toggled at each phase boundary.
+
+3. Status of the covering runs
+==============================
+
+The table gives, for each finding, what was run so far and what it showed.
+Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - No.
+     - run
+     - result
+   * - 1
+     - conversion at tt, imbalance -2 % and +2 %, cable 100 pF
+     - not measured: both runs stopped with 'timestep too small' at
+       251.4 us, in the offset phase, before the signal phase that the
+       residuals are read in. The 10 pF runs and ss_cold were not run.
+   * - 2
+     - lowest X and VG over the partial runs
+     - X -8.3 mV (right after S1 opens, with S2 still open) and VG 0.094 V
+       (at S2 closing), from the run with a 50 ns step limit that stopped at
+       251 us. The charge through S1 was not measured.
+   * - 3
+     - none yet
+     - waits for the drawn core
+   * - 4
+     - CPU figures of partial runs, in doc/performance.rst
+     - about 25 minutes a frame with the decks' settings, 2.5 times the
+       budget; no full run completed
+   * - 5
+     - tests/sequencer_tb.sv, nine cases
+     - all nine pass. The transistor conversion from the DC operating point
+       was not run.
+   * - 7
+     - tests/sequencer_tb.sv, FAST toggled at each phase boundary
+     - passes

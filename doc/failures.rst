@@ -85,3 +85,15 @@ The bridge edges are now 20 ns, which the kit buffers square up.
 --------------------------------------------------
 The fixture's excitation parameter had the same name as its voltage source,
 and every bridge node came out as NaN. The parameter is now vbridge.
+
+3.4 Whole-circuit transient stops before the frame ends (open)
+-------------------------------------------------------------
+The reduced conversion of the whole circuit stops with 'timestep too small'
+at a switching event of the control lines, at a time that changes with every
+setting (between 17 us and 629 us of the about 900 us needed). The reported
+node varies (iref, a kit buffer's inner node, the non-overlap inputs, or
+none). A run of the same control-line chain with the analog blocks removed
+completed 1.1 ms with gear and a 50 ns step limit, and with trapezoidal
+integration, so the analog blocks take part. The settings tried are listed
+in doc/performance.rst. Until it is found, the conversion and power rows
+are not measured and stand in signoff/pending.

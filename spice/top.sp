@@ -130,6 +130,24 @@ cwp7     P7     VSS 45f
 cwp7b    P7B    VSS 45f
 cwp8     P8     VSS 45f
 cwp8b    P8B    VSS 45f
+* buffer to shifter, about 100 um each
+cwlpd     PD_L    VSS 20f
+cwls      S_L     VSS 20f
+cwlupo    UPO_L   VSS 20f
+cwldn     DN_L    VSS 20f
+cwlsel4   SEL4_L  VSS 20f
+cwlsel3   SEL3_L  VSS 20f
+cwlsel2   SEL2_L  VSS 20f
+cwlsel1   SEL1_L  VSS 20f
+cwltap8   TAP8_L  VSS 20f
+cwltap7   TAP7_L  VSS 20f
+cwltap6   TAP6_L  VSS 20f
+cwltap5   TAP5_L  VSS 20f
+cwltap4   TAP4_L  VSS 20f
+cwltap3   TAP3_L  VSS 20f
+cwltap2   TAP2_L  VSS 20f
+cwltap1   TAP1_L  VSS 20f
+cwltap0   TAP0_L  VSS 20f
 cws1    S1     VSS 45f
 cws2    S2     VSS 45f
 cwup    UP     VSS 45f

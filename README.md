@@ -33,7 +33,25 @@ figure. All figures come from the schematic (no block is drawn yet) on the
 typical corner unless the row says otherwise. Unmet rows are listed in
 signoff/pending with their reasons.
 
-RESULTS_TABLE
+| row | limit | figure | run that made it |
+|---|---|---|---|
+| integrator phase margin, worst of S2 closed and open | >= 55 deg | 79.8 deg (ff_hot), 80.0 (tt), 80.0 (ss_cold) | `signoff sim signoff/athbridge.toml integrator --corner C`, schematic |
+| thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.19 uV rms (kT/C 0.47, OTA and VCM 1.09), estimate from .noise | `signoff sim signoff/athbridge.toml noise --corner tt`, schematic |
+| reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: the transient stops before the frame ends | `make conversion`, schematic |
+| reduced conversion, every corner | <= 500 ppm FS | not measured, as above | conversion bench, schematic |
+| reduced conversion under ten mismatch samples | <= 500 ppm FS | not measured, as above | conversion bench, schematic |
+| supply power at typical | <= 1.8 mW | not measured, as above | power bench, schematic |
+| full conversion on the model | <= 200 ppm FS | model not written yet | none |
+| model against transistors | <= 300 ppm FS | model not written yet | none |
+| sequencer testbench failures | 0 | 0 of 9 cases | `bash tests/sequencer_bench.sh` (Icarus, RTL) |
+| unknown outputs after reset | 0 | 0 | same run |
+| setup slack, slow cell corner, 5 % derate | >= 0 ns | 23.70 ns | `bash flow/run.sh` (routed netlist) |
+| hold slack, fast cell corner, 5 % derate | >= 0 ns | 0.106 ns | same run |
+| routing violations | 0 | 0 | same run |
+
+The sequencer bench drives the RTL with a behavioural integrator and
+comparator written in the testbench itself, not yet with the real-number
+model. Block figures that no row holds are in doc/blocks.rst.
 
 ## 3. Use
 
