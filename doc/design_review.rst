@@ -113,14 +113,16 @@ Every figure is from the schematic.
      - result
    * - 1
      - conversion at tt, imbalance -2 % and +2 %, cable 100 pF
-     - not measured: both runs stopped with 'timestep too small' at
-       251.4 us, in the offset phase, before the signal phase that the
-       residuals are read in. The 10 pF runs and ss_cold were not run.
+     - not measured: both runs stopped with 'timestep too small' in the
+       offset phase (at 53 us and 85 us with the final decks, at 251 us
+       before the last non-overlap change), before the signal phase that
+       the residuals are read in. The 10 pF runs and ss_cold were not run.
    * - 2
      - lowest X and VG over the partial runs
      - X -8.3 mV (right after S1 opens, with S2 still open) and VG 0.094 V
-       (at S2 closing), from the run with a 50 ns step limit that stopped at
-       251 us. The charge through S1 was not measured.
+       (at S2 closing), from a run with a 50 ns step limit that stopped at
+       251 us, before the last non-overlap change. The charge through S1 was
+       not measured.
    * - 3
      - none yet
      - waits for the drawn core

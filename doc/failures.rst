@@ -95,5 +95,10 @@ node varies (iref, a kit buffer's inner node, the non-overlap inputs, or
 none). A run of the same control-line chain with the analog blocks removed
 completed 1.1 ms with gear and a 50 ns step limit, and with trapezoidal
 integration, so the analog blocks take part. The settings tried are listed
-in doc/performance.rst. Until it is found, the conversion and power rows
+in doc/performance.rst. In one stopped run, saved from 250 us on, the
+non-overlap driver's delayed-copy node was kicked to -0.61 V by the Miller
+charge of the NOR it drove, because a weak long-channel inverter drove it.
+That inverter is now full strength and the node stays within the rails, but
+the transient still stops (at 53 us and 85 us at tt with the final decks),
+so the cause is not yet found. Until it is, the conversion and power rows
 are not measured and stand in signoff/pending.

@@ -11,12 +11,14 @@ xpia  AB   A    VDDA VDDA sg13_hv_pmos w=1u   l=0.4u
 xnia  AB   A    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
 
 * side A: turn-on delay
-* long channels into 150 fF set about 25 ns
+* long channels into 150 fF set the delay, and a full-strength inverter
+* drives the NOR. A weak stage there was kicked 0.6 V below VSS by the NOR's
+* Miller charge, which stopped the whole-circuit transient.
 xpda  DA   AB   VDDA VDDA sg13_hv_pmos w=0.5u l=4u
 xnda  DA   AB   VSS  VSS  sg13_hv_nmos w=0.5u l=4u
 xcda  DA   VSS  cap_cmim w=10u l=10u
-xpea  EA   DA   VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-xnea  EA   DA   VSS  VSS  sg13_hv_nmos w=0.5u l=4u
+xpea  EA   DA   VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+xnea  EA   DA   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u
 
 * side A: NOR of the request and its delayed copy
 xpa1  PA   AB   VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
@@ -38,8 +40,8 @@ xnib  BB   B    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u
 xpdb  DB   BB   VDDA VDDA sg13_hv_pmos w=0.5u l=4u
 xndb  DB   BB   VSS  VSS  sg13_hv_nmos w=0.5u l=4u
 xcdb  DB   VSS  cap_cmim w=10u l=10u
-xpeb  EB   DB   VDDA VDDA sg13_hv_pmos w=0.5u l=4u
-xneb  EB   DB   VSS  VSS  sg13_hv_nmos w=0.5u l=4u
+xpeb  EB   DB   VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
+xneb  EB   DB   VSS  VSS  sg13_hv_nmos w=1u   l=0.45u
 
 * side B: NOR of the request and its delayed copy
 xpb1  PB   BB   VDDA VDDA sg13_hv_pmos w=2u   l=0.4u
