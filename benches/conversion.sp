@@ -2,62 +2,13 @@ reduced conversion of the whole circuit
 * ---------------------------------------------------------------------------
 * conversion.sp  reduced conversion with the bridge fixture
 * ---------------------------------------------------------------------------
-.include spice/top.sp
-.include benches/bridge_fixture.sp
-
 .param ccable = 100p
+.param tstop  = 1.1m
 
-* ---------------------------------------------------------------------------
-* Supplies and reference
-* ---------------------------------------------------------------------------
-vdda   vdda 0 {vdd}
-vddd   vddd 0 {vddd}
-iref   vdda iref 10u
-* reference source impedance and pin capacitance
-riref  vdda iref 10meg
-ciref  iref 0    2p
-
-* ---------------------------------------------------------------------------
-* Bridge fixture
-* ---------------------------------------------------------------------------
-xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x={imbalance} vbridge={vdd} ccable={ccable}
-
-* ---------------------------------------------------------------------------
-* Logic inputs
-* ---------------------------------------------------------------------------
-vrst   rst_src  0 pwl(0 0 1u 0 1.002u {vddd})
-ven    en_src   0 {vddd}
-vfast  fast_src 0 {vddd}
-rrst   rst_src  rst_n 1k
-ren    en_src   en    1k
-rfast  fast_src fast  1k
-
-* The sequencer is a digital model, so its clock comes from a digital source.
-vclk   clk_ctl 0 0
-aclk   clk_ctl clk_d clock_source
-.model clock_source d_osc (cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
-
-* ---------------------------------------------------------------------------
-* Device
-* ---------------------------------------------------------------------------
+* signoff substitutes the project root, which an included file cannot see
 .model seq_model d_cosim (simulation="$ROOT/build/sequencer.so")
-xdut   vdda vddd 0 sensep sensen inp inn iref clk_d rst_n en fast out athbridge
-cout   out 0 10p
+.include benches/whole_circuit.sp
 
-* start near the steady state
-.ic v(xdut.vint)=1.35 v(xdut.vg)=0.5
-
-.param tstop = 1.1m
-
-* operating point aids for the break-before-make latches
-.nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
-
-.tran 20n {tstop} 0 50n
-
-* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7. A
-* step limit above 50 ns stopped runs with 'timestep too small' at the
-* switching events of the control lines.
-.options method=gear xtrtol=7
 .control
 save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(inp) v(inn) v(bp_p) v(bp_n)
 run
