@@ -116,7 +116,9 @@ Every figure is from the schematic.
      - not measured: both runs stopped with 'timestep too small' in the
        offset phase (at 53 us and 85 us with the final decks, at 251 us
        before the last non-overlap change), before the signal phase that
-       the residuals are read in. The 10 pF runs and ss_cold were not run.
+       the residuals are read in. In CI the ss_cold runs stopped at 540 us
+       and 610 us, inside the signal phase, and gave no figure either. The
+       10 pF runs were not run.
    * - 2
      - lowest X and VG over the partial runs
      - X -8.3 mV (right after S1 opens, with S2 still open) and VG 0.094 V

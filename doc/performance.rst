@@ -146,4 +146,28 @@ and with gear at a 50 ns limit (562 s), and stopped at 206 us with gear at a
 3. CI
 =====
 
-CI_RESULT
+`.ci/run` was run once in a fresh clone of the final tree beside a copy of
+the shared folder, on 8 cores. It took 1,053 s of wall time and ended
+SIGNOFF OPEN. Every conversion and power run stopped with 'timestep too
+small' before its frame ended, which keeps the CI time short. The table
+gives where each run stopped, as a record for the next attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stopped at
+   * - conversion tt, -2 % and +2 %
+     - 84.6 us and 52.9 us
+   * - conversion ss_cold, -2 % and +2 %
+     - 540.1 us and 609.6 us
+   * - conversion ff_hot, -2 % and +2 %
+     - 249.4 us and 136.0 us
+   * - conversion tt, +2 %, mismatch samples 1 to 10
+     - 338.7, 199.6, 13.2, 74.2, 88.6, 18.9, 99.0, 10.5, 523.9 and 33.9 us
+   * - power tt
+     - 52.9 us
+
+Had every run completed a frame at the rate of the partial runs (about 25
+minutes), the 17 long runs would take about 75 minutes on 8 cores, against
+the 60 minutes planned and the 120 minutes that CI allows.
