@@ -61,8 +61,9 @@ alone.
 --------------------------------------
 Verilator applies an asynchronous reset only on its edge, so the outputs
 held the registers' zero start until the first clock, and UP opened for
-125 ns. Every register and output of the parked state is now zero (UP is
-kept as its complement), and the bias power-down is active high.
+125 ns. Every output of the parked state is now zero, with the registers
+behind them starting from zero too (UP is kept as its complement), and the
+bias power-down is active high.
 
 3. Simulation
 =============

@@ -36,9 +36,9 @@ module sequencer (
   logic [4:1] sel;
   logic [8:0] tap;
 
-  // UP is kept and sent as its complement, so every register and output
-  // of the parked state is zero. d_cosim and Verilator start from zeros
-  // before the first reset edge, and the analog side then sees no glitch.
+  // UP is kept and sent as its complement, so every output of the parked
+  // state is zero. d_cosim and Verilator start from zeros before the first
+  // reset edge, and the analog side then sees no glitch.
   assign out = {out_pin, power_down, s, up_open, dn, sel, tap};
 
   // ---------------------------------------------------------------------------
