@@ -13,10 +13,13 @@ supply power over a reduced conversion
 .control
 save v(out) v(vdda) v(vddd) vdda#branch vddd#branch
 run
-meas tran vdda_avg avg vdda#branch from=20u to=0.9m
-meas tran vddd_avg avg vddd#branch from=20u to=0.9m
-meas tran vdda_v avg v(vdda) from=20u to=0.9m
-meas tran vddd_v avg v(vddd) from=20u to=0.9m
+
+* average from 20 us to the end of the run, so the window follows tstop
+let tend = time[length(time) - 1]
+meas tran vdda_avg avg vdda#branch from=20u to=$&tend
+meas tran vddd_avg avg vddd#branch from=20u to=$&tend
+meas tran vdda_v avg v(vdda) from=20u to=$&tend
+meas tran vddd_v avg v(vddd) from=20u to=$&tend
 let vdda_mw = -vdda_avg*vdda_v*1e3
 let vddd_mw = -vddd_avg*vddd_v*1e3
 let total = vdda_mw + vddd_mw
