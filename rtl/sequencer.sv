@@ -20,8 +20,8 @@ module sequencer (
   localparam logic [4:0] DUMP      = 5'd2;
   localparam logic [4:0] CLEAR     = 5'd10;
   localparam logic [4:0] SAMPLE    = 5'd11;
-  localparam logic [4:0] SELECT    = 5'd12;
-  localparam logic [4:0] LOAD      = 5'd13;
+  localparam logic [4:0] RELEASE   = 5'd12;
+  localparam logic [4:0] SELECT    = 5'd13;
   localparam logic [4:0] READY     = 5'd21;
 
   // ---------------------------------------------------------------------------
@@ -76,8 +76,9 @@ module sequencer (
   // sequencer cannot wait for an edge that will never come.
   assign trip = trip_edge | trip_force;
 
-  // OUT loads a prepared level and never toggles. level_next moves only in
-  // step 7, well before the trip that reads it, so OUT sees a settled level.
+  // OUT loads a prepared level and never toggles. level_next moves only with
+  // the selection, well before the trip that reads it, so OUT sees a settled
+  // level.
   always_ff @(posedge trip or negedge reset_n)
     if (!reset_n) out_pin <= 1'b0;
     else          out_pin <= level_next;
@@ -155,7 +156,7 @@ module sequencer (
 
   assign seq_clock_next = seq_clock + 5'd1;
   assign start          = trip_sync[1] && seq_clock == READY;
-  assign waiting        = seq_clock > LOAD;
+  assign waiting        = seq_clock > SELECT;
 
   // The clear is skipped while CMP is still high, so an integrator below
   // threshold gets back-to-back dumps instead of a deadlock.
@@ -163,7 +164,7 @@ module sequencer (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      seq_clock  <= LOAD;
+      seq_clock  <= SELECT;
       s          <= 1'b0;
       up_open    <= 1'b0;
       dn         <= 1'b0;
@@ -195,17 +196,21 @@ module sequencer (
       if (seq_clock_next == SAMPLE)
         s <= 1'b0;
 
+      // DOWN opens a clock before the selection moves. A plate still held
+      // by DOWN would follow its lower node to VSS and kick X below VSS.
+      if (seq_clock_next == RELEASE)
+        dn <= 1'b0;
+
+      // UP closes with the selection, so every plate moves to its new
+      // upper node in one step while S1 holds X
       if (seq_clock_next == SELECT) begin
-        dn         <= 1'b0;
+        up_open    <= 1'b0;
         phase      <= phase_next;
         count      <= count_next;
         sel        <= select_caps(phase_next, count_next[1:0]);
         tap        <= select_tap(phase_next, count_next[4:2]);
         level_next <= level_new;
       end
-
-      if (seq_clock_next == LOAD)
-        up_open <= 1'b0;
 
       // trip latch control
       clear_n <= !clearing;

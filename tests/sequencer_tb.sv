@@ -252,7 +252,7 @@ module sequencer_tb;
       if (k == 10 && dut.trip !== cmp_seen)
         step_fail($sformatf("trip latch %b after the clear with CMP %b", dut.trip, cmp_seen));
 
-      if (k == 12) begin
+      if (k == 13) begin
         model_count++;
         if (model_count == model_n) begin
           model_count = 0;
