@@ -6,9 +6,9 @@ BUILD    := build
 PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/athbridge.toml
 
-.PHONY: all check test signoff conversion check-tcl clean
+.PHONY: all check test signoff conversion check-tcl clean cards
 
-all: sequencer
+all: sequencer cards
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -32,6 +32,57 @@ conversion: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------------------
+# Derived HV cards for the stand-in
+# ---------------------------------------------------------------------------
+
+CARDS := $(BUILD)/cards/cornerMOShv.lib
+
+cards: $(CARDS)
+
+$(CARDS): tcl/derive_cards.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh tcl/derive_cards.tcl $(BUILD)/cards
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+# Each runs stand-in conversions on the derived cards at typical and leaves
+# its figures in build/records/NAME/spec/values.csv.
+
+RECORDS := $(BUILD)/records
+STANDIN := signoff sim $(CONFIG) standin_conversion --corner tt --samples 0
+
+.PHONY: standin sweep cable reltol dcstart fairness
+
+# both ends of the range
+standin: all
+	$(STANDIN) --out $(RECORDS)/standin
+
+# seven points over the range
+sweep: all
+	$(STANDIN) --out $(RECORDS)/sweep --at imbalance=-0.02,-0.01,-0.005,0,0.005,0.01,0.02
+
+# design review finding 1: 10 pF of cable against the rows' 100 pF
+cable: all
+	$(STANDIN) --out $(RECORDS)/cable --at ccable=10p
+
+# ten times tighter reltol, against the standin record
+reltol: all
+	$(STANDIN) --out $(RECORDS)/reltol --at imbalance=0.02 -D standin_extra="-option reltol=1e-4"
+
+# design review finding 5: a start from the DC operating point
+dcstart: all
+	$(STANDIN) --out $(RECORDS)/dcstart --at imbalance=0.02 -D standin_extra="-param steady_start=0 -param tstop=1.2m" -D standin_post=after_start
+
+# block benches on the kit's cards and on the derived cards
+FAIRNESS_BENCHES := integrator comparator level_shifter noise
+
+fairness: all
+	for bench in $(FAIRNESS_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(RECORDS)/fairness/kit_$$bench || exit 1; \
+	  signoff sim $(CONFIG) standin_block --corner tt --samples 0 -D standin_deck=$$bench --out $(RECORDS)/fairness/derived_$$bench || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Sequencer

@@ -3,14 +3,16 @@ reduced conversion of the whole circuit
 * conversion.sp  reduced conversion with the bridge fixture
 * ---------------------------------------------------------------------------
 .param ccable = 100p
-.param tstop  = 1.1m
+.param trelease = 1u
+.param tstop  = 1.0m
 
 * signoff substitutes the project root, which an included file cannot see
 .model seq_model d_cosim (simulation="$ROOT/build/sequencer.so")
 .include benches/whole_circuit.sp
 
 .control
-save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(inp) v(inn) v(bp_p) v(bp_n)
+save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n)
+save @n.xdut.xcore.xsw.xns1.nsg13_hv_nmos[ids]
 run
 let time = time
 let cmp = v(xdut.cmp_i)
@@ -18,10 +20,12 @@ let s1 = v(xdut.s1)
 let s2 = v(xdut.s2)
 let x = v(xdut.xcore.x)
 let vg = v(xdut.vg)
+let vint = v(xdut.vint)
 let inp_residual = v(inp) - v(bp_p)
 let inn_residual = v(inn) - v(bp_n)
+let s1_current = @n.xdut.xcore.xsw.xns1.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(out) cmp s1 s2 x vg inp_residual inn_residual
+wrdata conversion.dat v(out) cmp s1 s2 x vg vint inp_residual inn_residual s1_current
 .endc
 .end

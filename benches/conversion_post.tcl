@@ -11,6 +11,13 @@ proc require_env {name} {
     return $::env($name)
 }
 
+# With after_start, the run begins with a start from a rail, and the frame
+# is the signal and reference phases with the offset phase that follows.
+set after_start [expr {[lindex $argv 0] eq "after_start"}]
+if {[llength $argv] > 1 || ([llength $argv] == 1 && !$after_start)} {
+    error "conversion_post: usage: conversion_post.tcl ?after_start?"
+}
+
 set folder    [require_env SIGNOFF_DIR]
 set vdda      [require_env SIGNOFF_VDD]
 set vddd      [require_env SIGNOFF_VDDD]
@@ -22,17 +29,36 @@ set time  [outdecode::column $table time]
 # ---------------------------------------------------------------------------
 # Frame and M3
 # ---------------------------------------------------------------------------
+# The frame is decoded from OUT. The simulator can take one step of up to
+# the step limit across the comparator's flip, and OUT then follows the end
+# of that step, so its edges carry up to 20 ns of step timing that silicon
+# does not have. Each phase boundary is therefore also read from the
+# integrator ramp: the trip behind the OUT edge, and before it the instant
+# where Vint fell through a level 5 mV above its median trip level. In
+# silicon the two readings differ by the comparator delay, which is the same
+# at every trip and cancels.
 set rises [outdecode::crossings $time [outdecode::column $table v(out)] [expr {$vddd / 2}] rise]
 set trips [outdecode::crossings $time [outdecode::column $table cmp] [expr {$vddd / 2}] rise]
-set frame [outdecode::decode $rises]
-set m3    [outdecode::m3 $frame]
-set ideal [expr {32.0 * $imbalance}]
+set vint  [outdecode::column $table vint]
+set frame [expr {$after_start ? [outdecode::decode_after_start $rises] : [outdecode::decode $rises]}]
 
-puts [format "tph3_us = %.6f" [expr {[dict get $frame tph3] * 1e6}]]
-puts [format "tph1_us = %.6f" [expr {[dict get $frame tph1] * 1e6}]]
-puts [format "tph2_us = %.6f" [expr {[dict get $frame tph2] * 1e6}]]
+set first    [dict get $frame first]
+set edges    [lrange $rises $first [expr {$first + 4}]]
+set causes   [outdecode::cause $edges $trips 200e-9]
+set level    [expr {[outdecode::median [outdecode::sample $time $vint $trips]] + 0.005}]
+set instants [outdecode::cause $causes [outdecode::crossings $time $vint $level fall] 1e-6]
+set ramp     [outdecode::retime $frame [lreplace $rises $first [expr {$first + 4}] {*}$instants]]
+
+set ideal [expr {32.0 * $imbalance}]
+set m3    [outdecode::m3 $ramp]
+set m3_out [outdecode::m3 $frame]
+
+puts [format "tph3_us = %.6f" [expr {[dict get $ramp tph3] * 1e6}]]
+puts [format "tph1_us = %.6f" [expr {[dict get $ramp tph1] * 1e6}]]
+puts [format "tph2_us = %.6f" [expr {[dict get $ramp tph2] * 1e6}]]
 puts [format "m3 = %.7f" $m3]
 puts [format "m3_error_ppm = %.2f" [expr {abs($m3 - $ideal) / 1.28 * 1e6}]]
+puts [format "m3_out_error_ppm = %.2f" [expr {abs($m3_out - $ideal) / 1.28 * 1e6}]]
 puts "frame_errors = [outdecode::frame_errors $frame $trips]"
 
 # ---------------------------------------------------------------------------
@@ -55,3 +81,36 @@ puts [format "inn_residual_uv = %.3f" [expr {$inn_residual * 1e6}]]
 # ---------------------------------------------------------------------------
 puts [format "x_min_v = %.4f"  [tcl::mathfunc::min {*}[outdecode::column $table x]]]
 puts [format "vg_min_v = %.4f" [tcl::mathfunc::min {*}[outdecode::column $table vg]]]
+
+# ---------------------------------------------------------------------------
+# Integrator output range over the run
+# ---------------------------------------------------------------------------
+puts [format "vint_min_v = %.4f" [tcl::mathfunc::min {*}[outdecode::column $table vint]]]
+puts [format "vint_max_v = %.4f" [tcl::mathfunc::max {*}[outdecode::column $table vint]]]
+
+# ---------------------------------------------------------------------------
+# Charge through S1 while S2 is closed
+# ---------------------------------------------------------------------------
+# Channel charge of S1, drain X to VSS, integrated while S2 is above half
+# VDDA, for each phase of the frame.
+set s2_closed [lmap value [outdecode::column $table s2] {expr {$value > $vdda / 2}}]
+set current   [outdecode::column $table s1_current]
+set bounds    [dict get $frame bounds]
+foreach phase {offset signal reference} {
+    set charge($phase) 0.0
+}
+set phase_at [dict create [dict get $frame offset_at] offset \
+    [dict get $frame signal_at] signal [dict get $frame reference_at] reference]
+foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
+    set phase [dict get $phase_at $from]
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+            i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
+            c0 [lrange $s2_closed 0 end-1] c1 [lrange $s2_closed 1 end] {
+        if {$c0 && $c1 && $t0 >= $from && $t1 <= $to} {
+            set charge($phase) [expr {$charge($phase) + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
+        }
+    }
+}
+foreach phase {offset signal reference} {
+    puts [format "s1_charge_%s_fc = %.4f" $phase [expr {$charge($phase) * 1e15}]]
+}

@@ -4,6 +4,7 @@ supply power over a reduced conversion
 * ---------------------------------------------------------------------------
 .param imbalance = 0.02
 .param ccable    = 100p
+.param trelease  = 1u
 .param tstop     = 0.9m
 
 * signoff substitutes the project root, which an included file cannot see

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * whole_circuit.sp  top level with fixture, supplies and logic inputs
 * ---------------------------------------------------------------------------
-* The including deck sets imbalance, ccable and tstop.
+* The including deck sets imbalance, ccable, trelease and tstop.
 .include spice/top.sp
 .include benches/bridge_fixture.sp
 
@@ -25,7 +25,7 @@ xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x={imbalance} vbridge={
 * ---------------------------------------------------------------------------
 * Logic inputs
 * ---------------------------------------------------------------------------
-vrst    rst_src  0 pwl(0 0 1u 0 1.002u {vddd})
+vrst    rst_src  0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
 ven     en_src   0 {vddd}
 vfast   fast_src 0 {vddd}
 rrst    rst_src  rst_n 1k
@@ -43,15 +43,25 @@ aclk    clk_ctl clk_d clock_source
 xdut    vdda vddd 0 sensep sensen inp inn iref clk_d rst_n en fast out athbridge
 cout    out 0 10p
 
-* start near the steady state
-.ic v(xdut.vint)=1.35 v(xdut.vg)=0.5
+* start near the steady state, or from the operating point with
+* steady_start=0
+* VTH is 0.364 VDDA. Vint starts 0.3 V above it, so the first trip comes
+* about 3.5 us later, after the reset release at every corner. A start
+* closer to VTH tripped during reset at ff_hot, and the first interval was
+* lost.
+.param steady_start = 1
+.if (steady_start == 1)
+.ic v(xdut.vint)={0.364*vdd+0.3} v(xdut.vg)=0.5
+.endif
 
 * operating point aids for the switch gate drivers
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
 
-.tran 20n {tstop} 0 50n
+.param tmax = 20n
+.tran 20n {tstop} 0 {tmax}
 
-* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7. A
-* step limit above 50 ns stopped runs with 'timestep too small' at the
-* switching events of the control lines.
-.options method=gear xtrtol=7
+* Trapezoidal integration, with the LTE tolerance that XSPICE lowers to 1
+* set back to 7. At a 50 ns step limit the trip times moved M3 by 100 to
+* 300 ppm FS against 20 ns; at 20 ns gear and trap agree within 25 ppm FS,
+* and trap takes two thirds of the time.
+.options method=trap xtrtol=7

@@ -126,29 +126,121 @@ proc outdecode::worst {values} {
 # Frame decoding
 # ---------------------------------------------------------------------------
 
-# Finds the first frame (offset, signal, reference) in the rising edges of
-# OUT. The offset phase shows two periods shorter than the flag ratio times
-# each of the two long periods that follow it.
-proc outdecode::decode {rises} {
-    variable flag_ratio
+# Periods between consecutive rising edges.
+proc outdecode::periods {rises} {
     set periods {}
     foreach a [lrange $rises 0 end-1] b [lrange $rises 1 end] {
         lappend periods [expr {$b - $a}]
     }
-    for {set k 0} {$k + 3 < [llength $periods]} {incr k} {
-        lassign [lrange $periods $k [expr {$k + 3}]] short_a short_b signal reference
-        set long [expr {min($signal, $reference)}]
-        if {$short_a < $flag_ratio * $long && $short_b < $flag_ratio * $long} {
-            return [dict create first $k \
-                start     [lindex $rises $k] \
-                signal_at [lindex $rises [expr {$k + 2}]] \
-                reference_at [lindex $rises [expr {$k + 3}]] \
-                end       [lindex $rises [expr {$k + 4}]] \
-                tph3 [expr {$short_a + $short_b}] \
-                tph1 $signal tph2 $reference]
+    return $periods
+}
+
+# True when two periods flag an offset phase against the two long phases.
+proc outdecode::flagged {short_a short_b signal reference} {
+    variable flag_ratio
+    set long [expr {min($signal, $reference)}]
+    expr {$short_a < $flag_ratio * $long && $short_b < $flag_ratio * $long}
+}
+
+# A frame dict from the rising edges of OUT, with its first phase starting
+# at edge k. order is offset (offset, signal, reference) or signal (signal,
+# reference, offset). bounds holds the start of each phase and the end, in
+# the order of the frame, and expected is the edge that the frame should
+# start at.
+proc outdecode::frame_at {rises k order} {
+    lassign [lrange $rises $k [expr {$k + 4}]] e0 e1 e2 e3 e4
+    if {$e4 eq ""} {
+        error "outdecode: a frame from edge $k needs five edges"
+    }
+    switch -- $order {
+        offset {
+            dict create first $k order $order expected 0 \
+                start $e0 offset_at $e0 signal_at $e2 reference_at $e3 end $e4 \
+                bounds [list $e0 $e2 $e3 $e4] \
+                tph3 [expr {$e2 - $e0}] tph1 [expr {$e3 - $e2}] tph2 [expr {$e4 - $e3}]
+        }
+        signal {
+            dict create first $k order $order expected 2 \
+                start $e0 signal_at $e0 reference_at $e1 offset_at $e2 end $e4 \
+                bounds [list $e0 $e1 $e2 $e4] \
+                tph1 [expr {$e1 - $e0}] tph2 [expr {$e2 - $e1}] tph3 [expr {$e4 - $e2}]
+        }
+        default {
+            error "outdecode: unknown frame order '$order'"
         }
     }
-    error "outdecode: no offset, signal, reference sequence in [llength $rises] rising edges"
+}
+
+# First frame of the given order in the rising edges of OUT. The offset
+# phase shows two periods shorter than the flag ratio times each of the two
+# long phases beside it.
+proc outdecode::search {rises order} {
+    set periods [periods $rises]
+    for {set k 0} {$k + 3 < [llength $periods]} {incr k} {
+        lassign [lrange $periods $k [expr {$k + 3}]] p0 p1 p2 p3
+        set found [expr {$order eq "offset" ? [flagged $p0 $p1 $p2 $p3] : [flagged $p2 $p3 $p0 $p1]}]
+        if {$found} {
+            return [frame_at $rises $k $order]
+        }
+    }
+    error "outdecode: no $order-first frame in [llength $rises] rising edges"
+}
+
+# Finds the first frame (offset, signal, reference).
+proc outdecode::decode {rises} {
+    search $rises offset
+}
+
+# Finds the first signal, reference and offset phases in a row after a
+# start. The offset phase that follows a start from a rail holds the
+# recovery, so a tester pairs the signal and reference phases with the next
+# offset phase. The frame should start after the first two periods.
+proc outdecode::decode_after_start {rises} {
+    search $rises signal
+}
+
+# The same frame with its edge times taken from another list, edge for edge.
+proc outdecode::retime {frame rises} {
+    frame_at $rises [dict get $frame first] [dict get $frame order]
+}
+
+# ---------------------------------------------------------------------------
+# Trip instants
+# ---------------------------------------------------------------------------
+
+# For each edge, the latest cause at or before it and no more than window
+# earlier. An edge without a cause fails.
+proc outdecode::cause {edges causes window} {
+    set causes [lsort -real $causes]
+    set result {}
+    foreach edge $edges {
+        set found {}
+        foreach candidate $causes {
+            if {$candidate > $edge} {
+                break
+            }
+            set found $candidate
+        }
+        if {$found eq "" || $edge - $found > $window} {
+            error "outdecode: no cause within $window s before the edge at $edge s"
+        }
+        lappend result $found
+    }
+    return $result
+}
+
+# Median of a list.
+proc outdecode::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "outdecode: nothing to take the median of"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
 }
 
 # M3 of a decoded frame.
@@ -163,18 +255,17 @@ proc outdecode::m3 {frame} {
 }
 
 # Counts decoding faults of a frame against the comparator trips: a frame
-# that is not the first one, a phase without exactly 32 trips, and each trip
-# that came before the previous interval sequence could end.
+# that does not start where it should, a phase without exactly 32 trips, and
+# each trip that came before the previous interval sequence could end.
 proc outdecode::frame_errors {frame trips} {
     variable trips_a_phase
     variable sequence_s
     variable guard_s
     set errors 0
-    if {[dict get $frame first] != 0} {
+    if {[dict get $frame first] != [dict get $frame expected]} {
         incr errors
     }
-    set bounds [list [dict get $frame start] [dict get $frame signal_at] \
-                    [dict get $frame reference_at] [dict get $frame end]]
+    set bounds [dict get $frame bounds]
     foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
         set count 0
         foreach trip $trips {

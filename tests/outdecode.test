@@ -19,16 +19,20 @@ proc frame_rises {start a b signal reference} {
     return $rises
 }
 
-# Evenly spaced trips, count in each of the frame's three phases.
-proc frame_trips {rises counts} {
+# Evenly spaced trips, count in each phase between consecutive bounds.
+proc phase_trips {bounds counts} {
     set trips {}
-    set bounds [list [lindex $rises 0] [lindex $rises 2] [lindex $rises 3] [lindex $rises 4]]
     foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] count $counts {
         for {set k 0} {$k < $count} {incr k} {
             lappend trips [expr {$from + ($to - $from) * $k / double($count) - 20e-9}]
         }
     }
     return $trips
+}
+
+# The same for the three phases of a frame's rising edges.
+proc frame_trips {rises counts} {
+    phase_trips [lmap k {0 2 3 4} {lindex $rises $k}] $counts
 }
 
 # ---------------------------------------------------------------------------
@@ -99,11 +103,11 @@ test decode-late-frame {a frame after a stray period starts at index 1} -body {
 
 test decode-no-flag {equal periods have no offset flag and fail} -body {
     outdecode::decode {0 1e-4 2e-4 3e-4 4e-4 5e-4}
-} -returnCodes error -match glob -result {*no offset*}
+} -returnCodes error -match glob -result {*no offset-first frame*}
 
 test decode-too-short {four edges are not a frame} -body {
     outdecode::decode {0 40e-6 78e-6 178e-6}
-} -returnCodes error -match glob -result {*no offset*}
+} -returnCodes error -match glob -result {*no offset-first frame*}
 
 # ---------------------------------------------------------------------------
 # Frame errors
@@ -130,6 +134,112 @@ test frame-late {a frame that is not the first counts one error} -body {
     set inner [lrange $rises 1 end]
     outdecode::frame_errors [outdecode::decode $rises] [frame_trips $inner {32 32 32}]
 } -result 1
+
+# ---------------------------------------------------------------------------
+# Frames after a start
+# ---------------------------------------------------------------------------
+# Rising edges from a start: a recovering offset phase of two periods, the
+# signal and reference phases, and the next offset phase.
+proc start_rises {recovery_a recovery_b signal reference a b} {
+    set t 20e-6
+    set rises [list $t]
+    foreach period [list $recovery_a $recovery_b $signal $reference $a $b] {
+        set t [expr {$t + $period}]
+        lappend rises $t
+    }
+    return $rises
+}
+
+test start-phase-times {phase times after a start come from the next offset phase} -body {
+    set frame [outdecode::decode_after_start [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]]
+    lmap key {first expected tph3 tph1 tph2} {format %.4g [dict get $frame $key]}
+} -result {2 2 0.0003 0.00032 0.00034}
+
+test start-m3-known {M3 after a start, not of the recovering offset phase} -body {
+    set frame [outdecode::decode_after_start [start_rises 100e-6 150e-6 330e-6 350e-6 160e-6 140e-6]]
+    format %.9f [outdecode::m3 $frame]
+} -result [format %.9f [expr {30.0 / 50.0}]]
+
+test start-bounds-order {phase bounds run signal, reference, offset, end} -body {
+    set rises [start_rises 100e-6 150e-6 330e-6 350e-6 160e-6 140e-6]
+    set frame [outdecode::decode_after_start $rises]
+    expr {[dict get $frame bounds] eq [lmap k {2 3 4 6} {lindex $rises $k}]}
+} -result 1
+
+test start-clean {32 trips in each phase after a start count no error} -body {
+    set rises [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]
+    set frame [outdecode::decode_after_start $rises]
+    outdecode::frame_errors $frame [phase_trips [lmap k {2 3 4 6} {lindex $rises $k}] {32 32 32}]
+} -result 0
+
+test start-late {a frame after a start that begins a frame later counts one error} -body {
+    set rises [concat [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6] 1.6e-3]
+    set rises [concat 0 10e-6 $rises]
+    set frame [outdecode::decode_after_start $rises]
+    list [dict get $frame first] [outdecode::frame_errors $frame [phase_trips [lmap k {4 5 6 8} {lindex $rises $k}] {32 32 32}]]
+} -result {4 1}
+
+test start-no-offset {no offset phase after the long phases fails} -body {
+    outdecode::decode_after_start {0 150e-6 300e-6 620e-6 960e-6 1.3e-3}
+} -returnCodes error -match glob -result {*no signal-first frame*}
+
+# ---------------------------------------------------------------------------
+# Trip instants
+# ---------------------------------------------------------------------------
+test cause-latest {each edge takes the latest cause before it} -body {
+    outdecode::cause {1.0 2.0} {0.5 0.95 1.9 2.05} 0.2
+} -result {0.95 1.9}
+
+test cause-unsorted {causes given out of order give the same answer} -body {
+    outdecode::cause {1.0 2.0} {2.05 1.9 0.95 0.5} 0.2
+} -result {0.95 1.9}
+
+test cause-same-instant {a cause at the edge itself counts} -body {
+    outdecode::cause {1.0} {0.7 1.0} 0.2
+} -result 1.0
+
+test cause-too-early {a cause outside the window fails} -body {
+    outdecode::cause {1.0 2.0} {0.95 1.5} 0.2
+} -returnCodes error -match glob -result {*no cause within 0.2 s before the edge at 2.0 s*}
+
+test cause-none {an edge before every cause fails} -body {
+    outdecode::cause {1.0} {1.5} 0.2
+} -returnCodes error -match glob -result {*no cause*}
+
+test median-odd {median of an odd count, unsorted} -body {
+    outdecode::median {3.0 1.0 2.0}
+} -result 2.0
+
+test median-even {median of an even count is the mean of the middle two} -body {
+    outdecode::median {4.0 1.0 3.0 2.0}
+} -result 2.5
+
+test median-empty {an empty list fails} -body {
+    outdecode::median {}
+} -returnCodes error -match glob -result {*median*}
+
+test retime-phase-times {a frame retimed on shifted edges takes their times} -body {
+    set rises [frame_rises 5e-6 40e-6 38e-6 100e-6 130e-6]
+    set frame [outdecode::decode $rises]
+    set moved [lmap edge $rises shift {0 1e-9 2e-9 -3e-9 4e-9} {expr {$edge - 30e-9 + $shift}}]
+    set retimed [outdecode::retime $frame $moved]
+    lmap key {first tph3 tph1 tph2} {format %.6g [dict get $retimed $key]}
+} -result {0 7.8002e-05 9.9995e-05 0.000130007}
+
+test retime-after-start {a frame after a start keeps its order when retimed} -body {
+    set rises [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]
+    set frame [outdecode::decode_after_start $rises]
+    set retimed [outdecode::retime $frame [lmap edge $rises {expr {$edge + 1e-6}}]]
+    list [dict get $retimed order] [format %.4g [dict get $retimed tph3]] [format %.6g [expr {[dict get $retimed signal_at] * 1e6}]]
+} -result {signal 0.0003 291}
+
+test frame-order-unknown {an unknown frame order fails} -body {
+    outdecode::frame_at {0 1 2 3 4} 0 reference
+} -returnCodes error -match glob -result {*unknown frame order*}
+
+test frame-too-few-edges {a frame needs five edges from its start} -body {
+    outdecode::frame_at {0 1 2 3} 0 offset
+} -returnCodes error -match glob -result {*five edges*}
 
 # ---------------------------------------------------------------------------
 # Input files
