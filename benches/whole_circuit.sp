@@ -57,11 +57,10 @@ cout    out 0 10p
 * operating point aids for the switch gate drivers
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
 
-.param tmax = 20n
+.param tmax = 50n
 .tran 20n {tstop} 0 {tmax}
 
-* Trapezoidal integration, with the LTE tolerance that XSPICE lowers to 1
-* set back to 7. At a 50 ns step limit the trip times moved M3 by 100 to
-* 300 ppm FS against 20 ns; at 20 ns gear and trap agree within 25 ppm FS,
-* and trap takes two thirds of the time.
-.options method=trap xtrtol=7
+* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7.
+* Trapezoidal integration took two thirds of the time but stopped with
+* 'timestep too small' at ss_cold.
+.options method=gear xtrtol=7
