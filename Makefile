@@ -59,9 +59,9 @@ STANDIN := signoff sim $(CONFIG) standin_conversion --corner tt --samples 0
 standin: all
 	$(STANDIN) --out $(RECORDS)/standin
 
-# seven points over the range
+# five points over the range
 sweep: all
-	$(STANDIN) --out $(RECORDS)/sweep --at imbalance=-0.02,-0.01,-0.005,0,0.005,0.01,0.02
+	$(STANDIN) --out $(RECORDS)/sweep --at imbalance=-0.02,-0.01,0,0.01,0.02
 
 # design review finding 1: 10 pF of cable against the rows' 100 pF
 cable: all

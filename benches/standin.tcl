@@ -1,15 +1,8 @@
 # ---------------------------------------------------------------------------
 # standin.tcl  whole-circuit decks on the derived HV cards
 # ---------------------------------------------------------------------------
-# A command bench of signoff. It runs one deck of benches/ with the header
-# that signoff gives, except that the HV MOS corner library is the derived
-# one from tcl/derive_cards.tcl, and prints the deck's figures.
-#
 #   tclsh benches/standin.tcl DECK ?-param NAME=VALUE ...? ?-option NAME=VALUE ...?
 #                             ?-post SCRIPT ARGS?
-#
-# The header's parameters, then each -param or -option, are set again after
-# the deck's own, as signoff does for its decks, so they win.
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,6 +20,9 @@ proc require_env {name} {
     return $::env($name)
 }
 
+# ---------------------------------------------------------------------------
+# Arguments
+# ---------------------------------------------------------------------------
 
 set usage "usage: tclsh benches/standin.tcl DECK ?-param NAME=VALUE ...? ?-option NAME=VALUE ...? ?-post SCRIPT ARGS?"
 if {[llength $argv] < 1} {
@@ -121,6 +117,8 @@ set body [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
 
 # CPU, timepoints and iterations of every run go into its log
 set body [regsub -line {^run$} $body "run\nrusage all"]
+# The header's parameters, then each -param or -option, are set again after
+# the deck's own, as signoff does for its decks, so they win.
 set overrides [concat $header_parameters $overrides]
 set body [regsub -line {^\.end\s*$} $body "[join $overrides \n]\n.end"]
 

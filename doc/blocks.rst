@@ -29,7 +29,7 @@ main sizes of the first cut.
      - 2 x 2.5 pF each
    * - cap_switches
      - upper and lower node selection, common UP and DOWN gates, S1, S2
-     - S1 and S2 NMOS 4/0.45 um
+     - S1 NMOS 8/0.45 um, S2 4/0.45 um, VSS selections 0.5/2 um
    * - ota (in integrator)
      - folded cascode, PMOS input pair at VCM, wide-swing PMOS mirror
      - 163 uA at tt, tail 80 uA
@@ -46,8 +46,9 @@ main sizes of the first cut.
      - IREF diode and 1:1 NMOS sinks, passive VCM and VTH string off VDDA, power-down by ENA
      - sinks 10 uA, string 10 uA
    * - level_shifter
-     - sg13g2_inv_1 on VDDD, HV pull-downs, cross-coupled HV PMOS
-     - pull-downs 6/0.45 um
+     - sg13g2_inv_1 on VDDD, HV pull-downs driven at the source with their
+       gates at VDDD, cross-coupled HV PMOS
+     - pull-downs 6/0.45 um, loads 0.5/1 um
    * - nonoverlap
      - per side, turn-on delayed through a long-channel RC, turn-off direct
      - dead time 25 ns
@@ -83,10 +84,14 @@ level_shifter, and the integrator's from bench integrator.
      - 20.7
      - 20.6
      - 20.7
-   * - level shifter rise, fall delay (ns)
-     - 2.15, 0.54
-     - 3.23, 1.14
-     - 1.91, 0.38
+   * - level shifter rise, fall delay with eight TG gates and 45 fF (ns)
+     - 3.81, 1.16
+     - 6.21, 2.52
+     - 3.22, 0.84
+   * - level shifter outputs beyond the rails, worst of three loads (mV)
+     - 6.2
+     - 4.3
+     - 7.6
    * - integrator loop gain, S2 open: DC gain (dB), unity gain (MHz)
      - 75.8, 47.9
      - 76.6, 50.2
@@ -97,7 +102,39 @@ level_shifter, and the integrator's from bench integrator.
      - 105.7, 79.8
 
 The level shifter also switches at ss_cold with VDDA raised to 3.6 V (rise
-3.58 ns, fall 1.56 ns). With the passive VCM and VTH string the threshold
+7.7 ns, fall 3.8 ns, `--corner ss_cold --at vdd=3.6`). With the passive VCM and VTH string the threshold
 follows VDDA, from 1.08 V at ss_cold to 1.30 V at ff_hot. The delay spread
-at tt and ss_cold is set by the bench's 5 ns step limit rather than by the
-comparator, and is not yet resolved.
+at tt and ss_cold comes from the bench's 5 ns step limit together with the
+bulk-resistor network of the kit's HV cards. The same bench on the derived
+cards of the stand-in gives 1 ps at tt, and a 1 ns step limit gives 0 ps.
+
+3. Interval sequence
+====================
+
+The sequencer runs one interval of switch steps after every trip. The table
+counts CLK periods of 250 ns from the rise of S (rtl/sequencer.sv). DOWN
+opens a clock before the selection moves, and UP closes with it, so every
+left plate floats while the selection moves and X is never kicked below VSS
+by a plate that follows its lower node (doc/failures.rst, 1.7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - action
+   * - 0
+     - S1 opens and S2 closes through the non-overlap driver, two clocks
+       after the trip
+   * - 2
+     - UP opens and DOWN closes through the non-overlap driver: the dump
+   * - 10
+     - trip latch cleared, unless CMP is still high
+   * - 11
+     - S2 opens and S1 closes
+   * - 12
+     - DOWN opens
+   * - 13
+     - the selection moves to the next interval and UP closes
+   * - 21
+     - earliest start of the next interval; the sample settles until the
+       next trip

@@ -11,9 +11,12 @@ athbridge design review
 
 The plan was reviewed before any circuit was designed, against the
 specification only, by working concrete cases through it by hand. Every fault
-below was shown with a failing case and is fixed in the plan that the
-schematics follow. No limit was eased. The last column names the run or test
-that covers each fault, and section 2 gives the figures seen so far.
+in section 2 was shown with a failing case and is fixed in the plan that the
+schematics follow. The first whole-circuit netlist was then reviewed block by
+block, with its long runs reproduced, and a second reading of the plan added
+the start from below the threshold. Section 3 holds those findings. No limit
+was eased. The last column names the run or test that covers each fault, and
+section 4 gives the figures seen so far.
 
 2. Findings
 ===========
@@ -38,19 +41,22 @@ the run or test that covers it.
      - S1 stays closed from the end of the sequence to the trip, so the
        sample gets at least 2 us (11 tau), and the transfer window is 2 us.
        X swings a clock before the Ci move.
-     - conversion bench at tt and ss_cold, imbalance -2 % and +2 %, with the
-       cable at 100 pF and at 10 pF (``--at ccable=10p``). The bench prints
-       ``inp_residual_uv`` at S1 opening and ``inn_residual_uv`` at S2
-       opening in the signal phase.
+     - conversion bench and its stand-in at every corner, imbalance -2 % and
+       +2 %, which print ``inp_residual_uv`` at S1 opening and
+       ``inn_residual_uv`` at S2 opening in the signal phase, and ``make
+       cable``, the stand-in at tt with 10 pF of cable against the rows'
+       100 pF.
    * - 2
      - VG and X dipped 0.33 V below VSS at ff_hot in phase 2, and S1 then
        conducted about 1.4 fC an interval (-320 ppm FS at -2 %).
      - serious
      - The OTA holds VG at VCM (0.5 V) while S1 still goes to VSS. C0 is
        removed and the offset packet is C_X VCM, so X and VG stay above VSS.
-     - conversion bench prints ``x_min_v`` and ``vg_min_v`` over the run.
-       The charge through S1 while S2 is closed at ff_hot is not yet
-       printed (listed in signoff/pending).
+     - conversion bench prints ``x_min_v``, ``vg_min_v`` and the channel
+       charge of S1 while S2 is closed in each phase
+       (``s1_charge_offset_fc``, ``s1_charge_signal_fc``,
+       ``s1_charge_reference_fc``) at every corner. Rows standin_x_floor
+       and standin_vg_floor hold X and VG on the stand-in.
    * - 3
      - Control lines that move while S2 is closed differed between phases
        (four Ci gate pairs in phase 1, one in phase 2, none in phase 3), at
@@ -80,8 +86,9 @@ the run or test that covers it.
        holds the sequencer in reset, and EN and RST_N restart with an offset
        phase.
      - tests/sequencer_tb.sv (double pulse 20 ns apart, single 60 ns pulse,
-       EN pulse mid-phase with the comparator stuck high), and one
-       transistor conversion started from the DC operating point.
+       EN pulse mid-phase with the comparator stuck high), and ``make
+       dcstart``, one stand-in conversion started from the DC operating
+       point.
    * - 6
      - The conversion time left out the capacitor corner and the Iint spread
        (42 ms at 3.6 V, +2 %, cap wcs and Iint 10 % low).
@@ -98,11 +105,77 @@ the run or test that covers it.
        offset phase.
      - tests/sequencer_tb.sv, FAST toggled at each phase boundary.
 
-3. Status of the covering runs
+3. Findings on the first whole-circuit netlist
+==============================================
+
+The table lists the faults shown on the first whole-circuit netlist and in
+the second reading of the plan, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The reduced conversion at tt, +2 %, stopped at 52.9 us with
+       'timestep too small', and every setting tried stopped between 10 us
+       and 630 us of the 900 us needed. A Newton iterate in one PSP103
+       device ran away to kV and the model returned NaN.
+     - serious
+     - None within the circuit. The rows that need a whole run are pending
+       with 'tool:' reasons, and the same decks run on HV cards derived from
+       the kit's, with the bulk-resistor network following rfmode as in the
+       LV cards.
+     - the kit-card conversion and power runs in CI, which still print
+       where they stop, and the stand-in rows at every corner, both ends,
+       the ten mismatch samples and the power deck
+   * - 9
+     - The level-shifter outputs left the rails at every transition, which
+       forward-biased the junctions on every control line.
+     - serious
+     - Pull-downs driven at the source with their gates at VDDD,
+       so no gate charge reaches the outputs.
+     - level_shifter bench, ``rail_excursion_mv`` and the outputs' lowest
+       and highest voltage at every corner, held by row shifter_rails
+   * - 10
+     - RST_N held low for 20 us with EN high. Iint pulls Vint to the low
+       rail, so CMP is high at the release and no edge sets the latch.
+     - serious
+     - The latch is set from the clock domain when CMP is high with the
+       latch clear, the clear is skipped while CMP is high, and the
+       dumps follow back to back until Vint is above VTH.
+     - row startup_frame: the stand-in releases RST_N after 20 us low and
+       decodes the signal, reference and offset phases that follow the
+       recovery
+   * - 11
+     - M3 formed from one measured interval of each kind would not hold
+       500 ppm FS, because it multiplies the trip timing of one interval by
+       31 and never lets the slow nodes reach their state in each phase.
+     - serious
+     - The stand-in is the whole conversion on derived cards, never a sum
+       of packets.
+     - the stand-in conversion itself
+   * - 12
+     - X fell 0.41 V below VSS while S1 held it, when three Ci returned
+       their left plates from INN to VSS at the end of the signal phase.
+       At ff_hot the conversion also had a frame error.
+     - serious
+     - DOWN opens a clock before the selection moves, and UP closes with
+       the selection. The VSS selections are 0.5/2 um and S1 is 8 um. The
+       frame error came from the bench, which started Vint too close to
+       VTH at ff_hot, and the bench now starts it 0.3 V above.
+     - row standin_x_floor and the stand-in's frame rows at every corner
+
+4. Status of the covering runs
 ==============================
 
-The table gives, for each finding, what was run so far and what it showed.
-Every figure is from the schematic.
+The table gives, for each finding, what was run and what it showed. Every
+figure is from the schematic. "Stand-in" marks a run on the derived HV
+cards, "kit" one on the kit's cards.
 
 .. list-table::
    :header-rows: 1
@@ -112,30 +185,58 @@ Every figure is from the schematic.
      - run
      - result
    * - 1
-     - conversion at tt, imbalance -2 % and +2 %, cable 100 pF
-     - not measured: both runs stopped with 'timestep too small' in the
-       offset phase (at 53 us and 85 us with the final decks, at 251 us
-       before the last non-overlap change), before the signal phase that
-       the residuals are read in. In CI the ss_cold runs stopped at 540 us
-       and 610 us, inside the signal phase, and gave no figure either. The
-       10 pF runs were not run.
+     - stand-in conversion at every corner, both ends, cable 100 pF
+       (``signoff run``); ``make cable``, tt with 10 pF
+     - INP residual at S1 opening and INN residual at S2 opening within
+       0.07 uV at every corner (stand-in). In the mismatch samples the INP
+       residual reached -0.196 uV. With 10 pF of cable (``make cable``) the
+       M3 error was 3.1 ppm FS at -2 % and 19.5 ppm FS at +2 %, against 14.4
+       and 3.2 ppm FS with 100 pF, a difference of 11 and 16 ppm FS.
    * - 2
-     - lowest X and VG over the partial runs
-     - X -8.3 mV (right after S1 opens, with S2 still open) and VG 0.094 V
-       (at S2 closing), from a run with a 50 ns step limit that stopped at
-       251 us, before the last non-overlap change. The charge through S1 was
-       not measured.
+     - lowest X and VG, and the channel charge of S1 while S2 is closed, in
+       the stand-in runs of ``signoff run``
+     - lowest X -0.027 V (ff_hot, -2 %) and lowest VG 0.197 V (ss_cold). At
+       ff_hot S1 passes 10.84 to 10.86 fC in each phase, the same in all
+       three phases within 0.014 fC, so it cancels. At tt it is 0.014 fC a
+       phase.
    * - 3
      - none yet
      - waits for the drawn core
    * - 4
-     - CPU figures of partial runs, in doc/performance.rst
-     - about 25 minutes a frame with the decks' settings, 2.5 times the
-       budget; no full run completed
+     - CPU figures of the stand-in, in doc/performance.rst
+     - 12 to 17 minutes a conversion on one core with gear, against the
+       budget of 10 minutes, which is not met (doc/performance.rst)
    * - 5
-     - tests/sequencer_tb.sv, nine cases
-     - all nine pass. The transistor conversion from the DC operating point
-       was not run.
+     - tests/sequencer_tb.sv, nine cases; ``make dcstart``
+     - all nine pass. From the DC operating point (stand-in, tt, +2 %) VG
+       starts at VDDA and Vint at 0 V, and the first dump kicks Vint to
+       -0.85 V. Vint passes VTH 43 us after the start, and the signal,
+       reference and offset phases that follow decode with no frame error
+       and 1.4 ppm FS.
    * - 7
      - tests/sequencer_tb.sv, FAST toggled at each phase boundary
      - passes
+   * - 8
+     - conversion and power benches on the kit's cards in ``signoff run``;
+       the stand-in rows
+     - on the kit's cards every run stops, at 123.4 us and 43.9 us at tt
+       (the device where the runaway started was not traced), between
+       107 us and 227 us at ss_cold and ff_hot, and between 4.4 us and
+       250 us in the ten mismatch samples. Every stand-in run completed.
+   * - 9
+     - level_shifter bench in ``signoff run``, row shifter_rails
+     - outputs within 6.2 mV (tt), 4.3 mV (ss_cold) and 7.6 mV (ff_hot) of
+       the rails, against 107 to 162 mV with the gate-driven pull-downs
+   * - 10
+     - row startup_frame in ``signoff run`` (stand-in, tt, +2 %)
+     - Vint was at 0.02 V at the release and the comparator output high. The
+       dumps followed back to back until Vint passed VTH, about 30 us later,
+       and the signal, reference and offset phases that followed decoded
+       with no frame error and an M3 error of 51.1 ppm FS. During the
+       recovery Vint fell to -0.35 V, below VSS, which happens only in this
+       start from the rail.
+   * - 12
+     - rows standin_x_floor and standin_function in ``signoff run``
+     - lowest X -0.017 to -0.027 V at every corner, against -0.41 V
+       before. No frame error at any corner, both ends; with the old start
+       the ff_hot conversion at +2 % had one, and 6,487 ppm FS.

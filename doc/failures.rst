@@ -41,6 +41,40 @@ chains. In the whole circuit, gear integration stopped with 'timestep too
 small' at its switching events. The driver now delays only the turn-on of
 each side, with no cross-coupling, and the dead time is 25 ns.
 
+1.6 Level shifter outputs beyond the rails
+-----------------------------------------
+The pull-downs were driven at the gate. When a pull-down was released, its
+gate fell in 0.1 to 0.3 ns from the kit inverter, and its gate-drain and
+channel charge went onto an output that neither device held at that moment.
+The outputs went 0.10 to 0.16 V below VSS at every edge with their real
+loads, and about 15 mV above VDDA. The pull-downs are now driven at the
+source with their gates at VDDD, and the cross-coupled loads are 0.5/1 um.
+The outputs stay within 8 mV of the rails at every corner. Output inverters
+on VDDA kept the outputs within 23 mV but put the latch nodes 0.4 V below
+VSS, and NMOS keepers left 42 to 70 mV at ff_hot.
+
+1.7 X kicked below VSS when a Ci fell idle
+------------------------------------------
+At the end of the signal phase three Ci returned their left plates from INN
+(about 1.6 V) to VSS through the 2 um VSS selections, all at once, while the
+4 um S1 held X. X fell to -0.41 V at tt, and the same happened on a smaller
+scale in the reference phase, where DOWN opened in the same clock as the
+selection moved, so a plate still held by DOWN followed its lower node to
+VSS. DOWN now opens a clock before the selection moves, and UP closes with
+the selection, so the sequence keeps its 16 clocks. The VSS selections are
+0.5/2 um (about 15 kOhm), which spreads a return over about 75 ns and still
+settles within the 2 us sample, and S1 is 8 um. The lowest X is now about
+-0.02 V at every corner.
+
+1.8 First interval lost at ff_hot
+---------------------------------
+The conversion bench started Vint at 1.35 V, only 40 mV above VTH at ff_hot,
+where VTH follows VDDA to 1.31 V. The comparator tripped during reset, the
+latch was set from the clock domain 1.6 us later, and the offset phase
+counted 31 trips. The frame had one error and the M3 error was 6,487 ppm FS
+at +2 %. The bench now starts Vint 0.3 V above VTH (0.364 VDDA + 0.3 V), so
+the first trip comes after the reset release at every corner.
+
 2. Sequencer
 ============
 
@@ -87,19 +121,48 @@ The bridge edges are now 20 ns, which the kit buffers square up.
 The fixture's excitation parameter had the same name as its voltage source,
 and every bridge node came out as NaN. The parameter is now vbridge.
 
-3.4 Whole-circuit transient stops before the frame ends (open)
+3.4 Whole-circuit transient stops on the kit's HV cards (open)
 -------------------------------------------------------------
 The reduced conversion of the whole circuit stops with 'timestep too small'
 at a switching event of the control lines, at a time that changes with every
-setting (between 17 us and 629 us of the about 900 us needed). The reported
-node varies (iref, a kit buffer's inner node, the non-overlap inputs, or
-none). A run of the same control-line chain with the analog blocks removed
-completed 1.1 ms with gear and a 50 ns step limit, and with trapezoidal
-integration, so the analog blocks take part. The settings tried are listed
-in doc/performance.rst. In one stopped run, saved from 250 us on, the
-non-overlap driver's delayed-copy node was kicked to -0.61 V by the Miller
-charge of the NOR it drove, because a weak long-channel inverter drove it.
-That inverter is now full strength and the node stays within the rails, but
-the transient still stops (at 53 us and 85 us at tt with the final decks),
-so the cause is not yet found. Until it is, the conversion and power rows
-are not measured and stand in signoff/pending.
+setting. A Newton iterate in a PSP103 device runs away to kV, the model
+returns NaN, and ngspice 45 retries every smaller step from that NaN. No
+setting and no circuit change tried here carries the kit's HV cards through a
+frame (doc/performance.rst). The rows that need a whole run are pending with
+'tool:' reasons, and the same decks run on HV cards derived from the kit's,
+in which the bulk-resistor network follows rfmode as in the LV cards.
+
+3.5 Phase times carried the simulator's step
+--------------------------------------------
+On the derived cards, the M3 error read from OUT moved between 9 and 587 ppm
+FS at tt, +2 %, with the step limit and the integration method. The
+simulator took one step of up to the step limit across the comparator's
+flip, and OUT followed the end of that step. The post script now reads each
+phase boundary from the integrator ramp before the trip behind the OUT edge
+(doc/performance.rst, section 3), and still prints the OUT figure.
+
+3.6 Trapezoidal integration stopped at ss_cold
+----------------------------------------------
+Trapezoidal integration at a 20 ns step limit took two thirds of gear's time,
+but stopped with 'timestep too small' in four of five stand-in runs at
+ss_cold with the final netlist, also with xtrtol 1 or xmu 0.45. The decks use
+gear at a 50 ns step limit, which completed in every run at reltol 1e-3.
+
+3.7 NaN warnings at the operating point (open)
+----------------------------------------------
+With ngspice's debug output on, the operating point of the whole-circuit deck
+prints ten warnings of a NaN at node iref. The node name means nothing, since
+it is the first node that no source fixes. From the all-zero start the
+direct Newton iteration diverges in its second step, because PSP103 has no
+step limiting: the level shifters sit at their balance point, and each gain
+stage multiplies the overshoot up to 1e8 V. Gmin stepping then converges to
+the same operating point as a start from the full solution. Source stepping,
+node damping, a gmin factor of 3 and nodesets on up to 189 nodes were tried,
+and each still failed at one corner, seed or start. No deck change is made.
+
+3.8 Derived cards are not immune
+--------------------------------
+One stand-in run with gear, a 20 ns step limit and reltol 1e-4 stopped with
+'timestep too small' at 122.7 us at tt, and the trapezoidal runs of 3.6
+stopped at ss_cold. The derived cards make the stops rare, not impossible,
+so the stand-in rows fail loudly when a run stops.

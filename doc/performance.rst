@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. performance.rst  CPU time of the long runs and of CI
+.. performance.rst  CPU time and accuracy of the long runs and of CI
 .. ---------------------------------------------------------------------------
 
 =====================
@@ -9,47 +9,270 @@ athbridge performance
 1. Reduced conversion
 =====================
 
-A reduced conversion simulates the whole circuit for about 1 ms: reset, the
-start near the steady state and the first three phases of 32 intervals each.
-The netlist holds 437 MOS devices (315 sg13_hv, 122 sg13_lv in the kit's
-standard cells), 10 rppd and 17 cap_cmim, which gives 2,906 circuit
-equations. All figures below were measured on one core of this machine
-(Xeon at 2.0 GHz) with ngspice 45, one thread a run.
+A reduced conversion simulates the whole circuit for 1.0 ms: reset, the start
+near the steady state and the first three phases of 32 intervals each. The
+netlist holds 437 MOS devices (315 sg13_hv, 122 sg13_lv in the kit's standard
+cells), 10 rppd and 17 cap_cmim. On the kit's cards it stops before the frame
+ends (section 5). On the derived HV cards of the stand-in, whose bulk-resistor
+network is off, it completes, and the circuit has 1,406 equations instead of
+2,906. The decks integrate with gear at a 50 ns step limit, reltol 1e-3 and
+xtrtol 7. Every figure below was measured with ngspice 45, one thread a run,
+on this machine's 8 cores (AMD EPYC), with 5 to 8 runs sharing them.
 
-The budget is 10 minutes for one reduced conversion. No setting has yet
-carried the whole circuit through a complete frame (section 2), so there is
-no full-run figure. The rates seen on partial runs are given in the table
-below, which is introduced by the runs that made them.
+The table gives the cost of the stand-in conversions of one ``signoff run
+signoff/athbridge.toml`` in the work tree, from ngspice's ``rusage all``. Up
+to 13 runs shared the 8 cores during it.
 
 .. list-table::
    :header-rows: 1
 
-   * - setting
-     - simulated
-     - CPU
-     - rate, scaled to a 900 us frame
-   * - gear, 50 ns step limit, reltol 1e-3, xtrtol 7 (the decks)
-     - 251 us
-     - 415 s
-     - about 25 minutes, 2.5 times the budget
-   * - trapezoidal, 200 ns step limit, reltol 1e-3, xtrtol 7
-     - 629 us
-     - 381 s
-     - about 9 minutes, within the budget
-   * - gear, 20 ns step limit, 20 us probe
-     - 20 us
-     - 64 s
-     - 4.4 iterations a timepoint, 5.7 ms an iteration
+   * - corner, imbalance
+     - accepted timepoints
+     - rejected timepoints
+     - iterations
+     - CPU (s)
+   * - tt, -2 %
+     - 62,195
+     - 21,643
+     - 423,876
+     - 844
+   * - tt, +2 %
+     - 59,164
+     - 20,035
+     - 393,736
+     - 759
+   * - ss_cold, -2 %
+     - 61,548
+     - 20,236
+     - 457,197
+     - 1,000
+   * - ss_cold, +2 %
+     - 58,540
+     - 18,898
+     - 426,971
+     - 941
+   * - ff_hot, -2 %
+     - 60,332
+     - 20,025
+     - 398,207
+     - 768
+   * - ff_hot, +2 %
+     - 58,045
+     - 18,887
+     - 380,284
+     - 733
+   * - tt, +2 %, ten mismatch samples
+     - 58,247 to 61,135
+     - 19,653 to 21,352
+     - 383,578 to 429,986
+     - 697 to 805
 
-One iteration costs about 13 us a MOS device, where the tool notes measured
-about 5 us on a chain of HV inverters. Device evaluation takes 85 % of the
-time (matrix load 50.7 s of 59.2 s in the probe).
+Each run needs about 5 iterations a timepoint, counting the rejected ones,
+and an iteration costs about 1.9 ms, or 4.4 us a MOS device.
 
-2. Settings tried
-=================
+The budget of 10 minutes a conversion on one core is not met. Trapezoidal
+integration at a 20 ns step limit took 10 to 11 minutes at tt and ff_hot, but
+stopped at ss_cold (section 2), and the clock costs nothing measurable: with
+the sequencer held in reset, 100 us took 2,019 timepoints with the 4 MHz clock
+running and the same 2,019 with it stopped. The time goes into the switching
+events of the control lines, about 85 timepoints each.
 
-The table lists the simulator settings that were tried on the whole circuit
-at tt, imbalance +2 %, and what each gave. Runs are named by their settings.
+2. Settings on the derived cards
+================================
+
+The table lists the settings tried on the derived cards, in the order they
+were run, with the netlist of the time. The M3 error is given in ppm FS,
+read from OUT and from the integrator ramp (section 3). Runs were started by
+hand with benches/standin.tcl on copies of signoff's header and netlist, or
+by ``signoff sim`` where named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - corner, imbalance
+     - setting
+     - M3 error, OUT / ramp
+     - timepoints in all, rejected
+     - CPU (s)
+   * - first netlist
+     - tt, +2 %
+     - gear, 50 ns
+     - 19 / not read
+     - 86,514, 21,551
+     - 792
+   * - DOWN a clock before the selection, UP a clock later
+     - tt, +2 %
+     - gear, 50, 125 and 250 ns
+     - 199, 231, 487 / not read
+     - 88,830 to 75,027, about 22,000
+     - 813, 806, 789
+   * - VSS selections 0.5/2 um, S1 8 um
+     - tt, +2 %
+     - gear, 50 ns; the same with reltol 1e-4; gear, 20 ns
+     - 330, 280, 26 / not read
+     - 87,792, 228,574, 116,717
+     - 835, 1,583, 909
+   * - level shifter driven at the source
+     - tt, +2 %
+     - gear, 20 ns
+     - 9 / 10
+     - 119,898, 22,332
+     - 910
+   * - same
+     - tt, +2 %
+     - trap, 50 ns; trap, 20 ns
+     - 97, 31 / 51, 5
+     - 50,499 and 82,315, about 7,000
+     - 402, 621
+   * - same
+     - tt, +2 %
+     - gear, 20 ns, reltol 1e-4
+     - stopped at 122.7 us
+     - 29,131, 7,109
+     - 199
+   * - UP closes with the selection (the final sequence)
+     - tt, ff_hot, both ends (``signoff sim``, corners)
+     - trap, 20 ns
+     - 220 to 492 / 3 to 22
+     - about 80,000, 7,000
+     - 630 to 646
+   * - same
+     - ss_cold, both ends (``signoff sim``, corners)
+     - trap, 20 ns
+     - stopped at 602.4 us and 457.8 us
+     - not read
+     - 470, 324
+   * - same
+     - ss_cold, -2 %
+     - trap, 20 ns, with xtrtol 1, or with xmu 0.45
+     - stopped at 602.4 us and 320.6 us
+     - not read
+     - 514, 227
+   * - same, with the gate-driven level shifter put back
+     - ss_cold, -2 %
+     - trap, 20 ns
+     - 370 / 206
+     - 82,974, 7,278
+     - 776
+   * - final
+     - tt, +2 %; ss_cold, +2 %
+     - trap, 20 ns, xmu 0.45
+     - 163, 55 / 4, 210
+     - not read
+     - 522, 735
+   * - final
+     - tt -2 %, ss_cold -2 % and +2 %, ff_hot +2 %
+     - gear, 20 ns
+     - 161, 154, 84, 427 / 46, 36, 14, 232
+     - about 121,000, 22,000
+     - 989, 1,260, 1,206, 899
+   * - final
+     - tt, +2 %; ff_hot, +2 %
+     - gear, 50 ns (the decks)
+     - 587, 293 / 3, 9
+     - not read
+     - 851, 665
+   * - final
+     - tt, +2 %
+     - gear, 50 ns, reltol 1e-4
+     - 19 / 19
+     - 204,161, 55,818
+     - 1,489
+
+Trapezoidal integration stopped in four of five runs at ss_cold with the
+final netlist, and completed there once with the gate-driven level shifter.
+Gear completed in every run with reltol 1e-3. The trouble node that ngspice
+named at the ss_cold stops was the inner node of the kit buffer on the DOWN
+line, which carries no meaning (tool notes, section 5).
+
+3. Trip instants and accuracy
+=============================
+
+The integrator ramp falls at about 80 mV/us through VTH, and the comparator
+flips within a few ns. The simulator often takes one step of up to the step
+limit across the flip (one step of 9.3 ns from 0 V to 1.2 V at 844.94 us in
+the trap run at tt, +2 %), and the digital side sees the flip at the end of
+that step. OUT, and each phase time read from it, then carries up to one step
+of timing that the circuit does not have. The comparator bench shows the same
+with its four trips: the spread of its delay was 10.2 ns at a 20 ns step
+limit, 7.2 ns at 10 ns, 2.9 ns at 5 ns and 0 at 1 ns (trap, derived cards).
+Tighter trtol, chgtol, reltol, abstol or vntol left it between 8.9 and 12.9 ns.
+
+The conversion post script therefore reads each phase boundary from the
+ramp: the trip behind each OUT edge, and before it the instant where Vint
+fell through a level 5 mV above its median trip level. In silicon this reads
+every boundary earlier by the comparator delay, which is the same at every
+trip and cancels in M3. The figure from the OUT edges is still printed, as
+``m3_out_error_ppm``. In the runs of section 2 with the final start, the M3
+error from the ramp lay between 3 and 51 ppm FS, except three runs at 206 to
+232 ppm FS (gear at 20 ns at ff_hot, and trap at ss_cold with xmu 0.45 or the
+gate-driven shifter), against 9 to 587 ppm FS from OUT. At ff_hot, +2 %, the
+ramp reading of the gear run at 20 ns differs from trap at 20 ns and gear at
+50 ns by about 3 ns an interval in the signal phase alone, so some of the
+interval charge itself depends on the integration, and the simulator's share
+of the error budget (50 ppm FS) is not met at every setting.
+
+The reltol check ran the decks' setting with reltol 1e-4 at tt, +2 %
+(benches/standin.tcl with ``-option reltol=1e-4``, by hand on signoff's tt
+header and netlist, the same as ``make reltol``). M3 read from the ramp
+moved from 3.2 to 19.4 ppm FS, by 16 ppm FS, within the 50 ppm FS asked. Gear
+was chosen by this check together with the stops of section 2: trapezoidal
+integration also passed it at tt (8.5 against 15.7 ppm FS at a 20 ns step
+limit), but stopped at ss_cold.
+
+4. What the derived cards change
+================================
+
+The table gives the block benches at tt on the kit's cards and on the derived
+cards (``make fairness``). The benches are the ones of signoff/athbridge.toml,
+run through benches/standin.tcl for the derived cards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - kit's cards
+     - derived cards
+   * - integrator phase margin, S2 open (deg)
+     - 79.98
+     - 79.93
+   * - integrator loop gain, S2 open: DC gain (dB), unity gain (MHz)
+     - 75.80, 47.947
+     - 75.80, 47.949
+   * - comparator trip delay (ns)
+     - 26.74
+     - 24.89
+   * - comparator spread of that delay over four trips (ps)
+     - 1843
+     - 1
+   * - comparator hysteresis (mV), VDDA current (uA)
+     - 4.76, 20.656
+     - 4.778, 20.656
+   * - level shifter rise, fall delay (ns)
+     - 3.807, 1.159
+     - 3.808, 1.159
+   * - level shifter outputs beyond the rails (mV)
+     - 6.25
+     - 6.31
+   * - thermal noise referred to Vout (uV rms), estimate from .noise
+     - 1.0925
+     - 1.0886
+
+The derived cards leave small-signal figures within 0.1 % and the shifter's
+timing within 1 ps. They shorten the comparator delay by 1.85 ns and remove
+its spread, which both come from the bulk network's inner nodes. A constant
+comparator delay cancels in M3.
+
+5. Runs on the kit's cards
+==========================
+
+5.1 Settings tried on the first netlist
+---------------------------------------
+
+The table lists the simulator settings that were tried on the first
+whole-circuit netlist with the kit's cards, at tt, imbalance +2 %, and what
+each gave. Runs are named by their settings.
 Every run used the kit models through the same netlist as the conversion
 bench.
 
@@ -143,14 +366,14 @@ non-overlap drivers) completed 1.1 ms with trapezoidal integration (433 s)
 and with gear at a 50 ns limit (562 s), and stopped at 206 us with gear at a
 200 ns limit.
 
-3. CI
-=====
+5.2 The current netlist
+-----------------------
 
-`.ci/run` was run once in a fresh clone of the final tree beside a copy of
-the shared folder, on 8 cores. It took 1,053 s of wall time and ended
-SIGNOFF OPEN. Every conversion and power run stopped with 'timestep too
-small' before its frame ended, which keeps the CI time short. The table
-gives where each run stopped, as a record for the next attempt.
+The conversion and power benches run on the kit's cards in every ``signoff
+run``, with the decks' setting (gear, 50 ns, reltol 1e-3). The table gives
+where each run of one ``signoff run signoff/athbridge.toml`` in the work tree
+stopped with 'timestep too small'. The device in which the runaway started
+was not traced in these runs.
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +381,27 @@ gives where each run stopped, as a record for the next attempt.
    * - run
      - stopped at
    * - conversion tt, -2 % and +2 %
-     - 84.6 us and 52.9 us
+     - 123.4 us and 43.9 us
    * - conversion ss_cold, -2 % and +2 %
-     - 540.1 us and 609.6 us
+     - 217.7 us and 226.7 us
    * - conversion ff_hot, -2 % and +2 %
-     - 249.4 us and 136.0 us
+     - 225.2 us and 107.1 us
    * - conversion tt, +2 %, mismatch samples 1 to 10
-     - 338.7, 199.6, 13.2, 74.2, 88.6, 18.9, 99.0, 10.5, 523.9 and 33.9 us
+     - 92.9, 249.9, 12.1, 4.4, 67.4, 29.1, 15.4, 36.4, 45.7 and 14.9 us
    * - power tt
-     - 52.9 us
+     - 43.9 us
 
-Had every run completed a frame at the rate of the partial runs (about 25
-minutes), the 17 long runs would take about 75 minutes on 8 cores, against
-the 60 minutes planned and the 120 minutes that CI allows.
+On the first netlist the same runs stopped between 10.5 us and 609.6 us. A
+stop time says little about the circuit, since a shunt of 1 fS moved it by
+hundreds of microseconds (Tool and kit notes, section 5).
+
+6. CI
+=====
+
+One ``signoff run signoff/athbridge.toml`` in the work tree took 2,586 s in
+its spec group, while the records of ``make sweep``, ``make cable`` and
+``make dcstart`` ran beside it, with up to 13 runs on the 8 cores. It ended
+SIGNOFF OPEN, with the five 'tool:' rows and the two model rows open and
+every other row met. The 17 runs on the kit's cards stop within 250 us, so
+the 18 stand-in runs of 12 to 17 minutes each set the CI time. On a machine
+with 2 cores they would take about 2.5 hours, more than CI allows.

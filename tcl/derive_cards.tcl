@@ -1,12 +1,11 @@
 # ---------------------------------------------------------------------------
 # derive_cards.tcl  HV MOS cards with the bulk network off
 # ---------------------------------------------------------------------------
-# Writes copies of the kit's HV MOS corner and model libraries in which
-# rbulko, rwello, rjunso and rjundo are multiplied by rfmode, as in the kit's
-# own LV cards and HV RF cards. They serve only the declared stand-in of the
-# whole-circuit runs. The kit's files are read, never changed.
-#
 #   tclsh tcl/derive_cards.tcl OUTPUT_FOLDER
+#
+# rbulko, rwello, rjunso and rjundo are multiplied by rfmode, as in the kit's
+# LV cards. The copies serve only the declared stand-in of the whole-circuit
+# runs. The kit's files are read, never changed.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] textfile.tcl]
 

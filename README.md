@@ -28,65 +28,127 @@ bridge imbalance.
 
 ## 2. Results
 
-The table gives every row of the specification with the run that made its
-figure. All figures come from the schematic (no block is drawn yet) on the
-typical corner unless the row says otherwise. Unmet rows are listed in
-signoff/pending with their reasons.
+The table gives every row of the specification and of the project's own
+configuration, with the figure, the cards it was simulated on and the run
+that made it. Every figure comes from the schematic, since no block is drawn
+yet. "Kit" marks the kit's model cards, "stand-in" the derived HV cards of
+section 3. Unmet rows are listed in signoff/pending with their reasons.
 
-| row | limit | figure | run that made it |
-|---|---|---|---|
-| integrator phase margin, worst of S2 closed and open | >= 55 deg | 79.8 deg (ff_hot), 80.0 (tt), 80.0 (ss_cold) | `signoff sim signoff/athbridge.toml integrator --corner C`, schematic |
-| thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.19 uV rms (kT/C 0.47, OTA and VCM 1.09), estimate from .noise | `signoff sim signoff/athbridge.toml noise --corner tt`, schematic |
-| reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: the transient stops before the frame ends | `make conversion`, schematic |
-| reduced conversion, every corner | <= 500 ppm FS | not measured, as above | conversion bench, schematic |
-| reduced conversion under ten mismatch samples | <= 500 ppm FS | not measured, as above | conversion bench, schematic |
-| supply power at typical | <= 1.8 mW | not measured, as above | power bench, schematic |
-| full conversion on the model | <= 200 ppm FS | model not written yet | none |
-| model against transistors | <= 300 ppm FS | model not written yet | none |
-| sequencer testbench failures | 0 | 0 of 9 cases | `bash tests/sequencer_bench.sh` (Icarus, RTL) |
-| unknown outputs after reset | 0 | 0 | same run |
-| setup slack, slow cell corner, 5 % derate | >= 0 ns | 23.70 ns | `bash flow/run.sh` (routed netlist) |
-| hold slack, fast cell corner, 5 % derate | >= 0 ns | 0.106 ns | same run |
-| routing violations | 0 | 0 | same run |
+| row | limit | figure | cards | run that made it |
+|---|---|---|---|---|
+| integrator_pm: phase margin, worst of S2 closed and open | >= 55 deg | 79.8 deg (ff_hot), 80.0 (tt), 80.0 (ss_cold) | kit | `signoff run signoff/athbridge.toml`, bench integrator |
+| noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.09 uV rms (kT/C 0.47, OTA and VCM 0.99), an estimate from .noise | kit | same run, bench noise |
+| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 123.4 us (-2 %) and 43.9 us (+2 %) | kit | same run, bench conversion; pending, 'tool:' |
+| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 107 us and 227 us at ss_cold and ff_hot | kit | same run; pending, 'tool:' |
+| reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | kit | same run; pending, 'tool:' |
+| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 250 us | kit | same run; pending, 'tool:' |
+| power: supply power at typical | <= 1.8 mW | not measured: stops at 43.9 us | kit | same run, bench power; pending, 'tool:' |
+| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 14.4 ppm FS (-2 %), 3.2 (+2 %) | stand-in | same run, bench standin_conversion |
+| standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | stand-in | same run |
+| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 90.2 ppm FS (ff_hot, -2 %); ss_cold 29.8 and 15.5, ff_hot 90.2 and 9.5 (-2 %, +2 %) | stand-in | same run |
+| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 238.4 ppm FS (sample 7); the other nine 9.5 to 59.4 | stand-in | same run |
+| standin_power: stand-in for power | <= 1.8 mW | 0.930 mW (VDDA 0.930, VDDD 0.0002) | stand-in | same run, bench standin_power |
+| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 51.1 ppm FS | stand-in | same run, bench standin_startup |
+| standin_x_floor: lowest X | >= -0.1 V | -0.027 V (ff_hot, -2 %) | stand-in | same run, bench standin_conversion |
+| standin_vg_floor: lowest VG | >= 0.1 V | 0.197 V (ss_cold) | stand-in | same run |
+| shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | kit | same run, bench level_shifter |
+| model_m3_error: full conversion on the model | <= 200 ppm FS | not built: the model is not written yet | none | pending |
+| model_agreement: model against transistors | <= 300 ppm FS | not built, as model_m3_error | none | pending |
+| sequencer_bench: testbench failures | 0 | 0 of 9 cases | RTL | same run, `bash tests/sequencer_bench.sh` (Icarus) |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | RTL | same run |
+| sequencer_setup_slack: slow cell corner, 5 % derate | >= 0 ns | 23.68 ns | routed netlist | same run, `bash flow/run.sh` |
+| sequencer_hold_slack: fast cell corner, 5 % derate | >= 0 ns | 0.102 ns | routed netlist | same run |
+| sequencer_route: routing violations | 0 | 0 | routed netlist | same run |
+
+The stretch rows (model error, conversion time) wait for the model. On the
+stand-in at tt, `make sweep` gave 14.4, 55.5, 23.2, 69.6 and 3.2 ppm FS at
+imbalances of -2, -1, 0, +1 and +2 %, so the largest error over the range
+is 69.6 ppm FS, at +1 %.
 
 The sequencer bench drives the RTL with a behavioural integrator and
 comparator written in the testbench itself, not yet with the real-number
-model. Block figures that no row holds are in doc/blocks.rst.
+model. Block figures that no row holds are in doc/blocks.rst, and the CPU
+time and accuracy of the long runs in doc/performance.rst.
 
-## 3. Use
+## 3. Whole-circuit runs and their stand-in
 
-Two commands cover normal work:
+On the kit's model cards, the whole-circuit transient stops with 'timestep
+too small' long before a frame ends, at every corner and in every mismatch
+sample (between 4 us and 250 us of the 1.0 ms needed). A Newton iterate in a
+PSP103 device runs away to kV, the model returns NaN, and ngspice 45 retries
+every smaller step from that NaN. The rows that need a whole run are
+therefore open because of the simulator and the kit's HV cards:
+function_tt, function, reduced_m3_error, mismatch_m3_error and power. They
+stand in signoff/pending with reasons that start with 'tool:', and their
+benches still run in CI on the kit's cards, so every run prints where it
+stopped.
+
+The same decks run as a declared stand-in on HV cards that
+tcl/derive_cards.tcl derives from the kit's at build time (`make cards`,
+into build/cards, never committed). In the derived cards, the internal
+bulk-resistor network of the HV MOS (rbulko, rwello, rjunso and rjundo) is
+multiplied by rfmode, as the kit's own LV cards have it, so it is off. The
+script fails unless ngspice shows rbulko = 0 on both HV devices. Everything
+else in the run is the same: the netlist, every other model, the corner, the
+mismatch seed and the figures. The stand-in rows (standin_function_tt,
+standin_function, standin_reduced_m3_error, standin_mismatch_m3_error,
+standin_power) hold the specification's limits, and each says which locked
+row it stands in for.
+
+The derived cards change the block benches very little. At tt the
+integrator's phase margin moves by 0.05 degrees, the level shifter's delays by
+1 ps and the noise estimate by 0.4 %, while the comparator's delay is 1.85 ns
+shorter and its spread over four trips falls from 1.8 ns to 1 ps
+(doc/performance.rst, section 4). A stand-in figure is not a sign-off of the
+locked row it stands in for. Only SIGNOFF PASS is signed off.
+
+Each phase boundary of the conversion is read from the integrator ramp just
+before the trip that moves OUT, because the simulator can step across the
+comparator's flip by up to the step limit. The figure read from OUT itself
+is printed as m3_out_error_ppm (doc/performance.rst, section 3).
+
+## 4. Use
+
+The test command and the records outside CI are make targets:
 
 | command | what it does |
 |---|---|
-| `make conversion` | a reduced conversion (FAST high) of the whole circuit at typical, imbalance -2 % and +2 %, printing Tph1, Tph2, Tph3, M3 and its error |
-| `make check` | the test command: builds the sequencer library, runs the Tcl and RTL tests, then `signoff run signoff/athbridge.toml` whole |
+| `make check` | the test command: builds the sequencer library and the derived cards, runs the Tcl and RTL tests, then `signoff run signoff/athbridge.toml` whole |
+| `make conversion` | the reduced conversion on the kit's cards at typical, imbalance -2 % and +2 %; it stops as section 3 says |
+| `make standin` | the same conversion on the derived cards, printing Tph1, Tph2, Tph3, M3 and its error |
+| `make sweep` | the stand-in at typical at five imbalances from -2 % to +2 % |
+| `make cable` | the stand-in at typical with 10 pF of cable against the rows' 100 pF |
+| `make reltol` | the stand-in at typical, +2 %, with reltol 1e-4 |
+| `make dcstart` | the stand-in started from the DC operating point |
+| `make fairness` | the block benches at typical on the kit's and on the derived cards |
 
-`make check` is also what CI runs, through `.ci/run`.
+`make check` is also what CI runs, through `.ci/run`. Each record leaves its
+figures in build/records/NAME/spec/values.csv.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and
 is not part of this repository. It judges every row of the locked limits in
-signoff/athbridge.limits.toml over the corners, runs the benches and prints a
-verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every item that failed is listed in signoff/pending with a reason, so CI
-passes but nothing is signed off.
+signoff/athbridge.limits.toml over the corners, with the project's own rows
+in signoff/athbridge.toml, runs the benches and prints a verdict as its last
+line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
+that failed is listed in signoff/pending with a reason, so CI passes but
+nothing is signed off.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, with core.sp and top.sp |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and their post scripts |
-| tcl/ | measurement procedures (OUT decoding) |
+| tcl/ | measurement procedures (OUT decoding) and the derivation of the stand-in cards |
 | tests/ | tcltest cases, the sequencer testbench and their inputs in tests/cases/ |
 | flow/ | the stock OpenROAD flow of the sequencer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failures and performance records |
 
-## 6. Tools
+## 7. Tools
 
 ngspice 45 with d_cosim and Verilator (`ngspice vlnggen`), Icarus Verilog,
 Yosys with read_slang, OpenROAD-flow-scripts, tclsh with tcltest, and the
