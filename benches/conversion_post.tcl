@@ -31,7 +31,7 @@ set time  [outdecode::column $table time]
 # ---------------------------------------------------------------------------
 # The frame is decoded from OUT. The simulator can take one step of up to
 # the step limit across the comparator's flip, and OUT then follows the end
-# of that step, so its edges carry up to 20 ns of step timing that silicon
+# of that step, so its edges carry up to one step of timing that silicon
 # does not have. Each phase boundary is therefore also read from the
 # integrator ramp: the trip behind the OUT edge, and before it the instant
 # where Vint fell through a level 5 mV above its median trip level. In
@@ -96,20 +96,27 @@ puts [format "vint_max_v = %.4f" [tcl::mathfunc::max {*}[outdecode::column $tabl
 set s2_closed [lmap value [outdecode::column $table s2] {expr {$value > $vdda / 2}}]
 set current   [outdecode::column $table s1_current]
 set bounds    [dict get $frame bounds]
-foreach phase {offset signal reference} {
+set phase_at  [dict create [dict get $frame offset_at] offset \
+    [dict get $frame signal_at] signal [dict get $frame reference_at] reference]
+set phases    [lmap from [lrange $bounds 0 end-1] {dict get $phase_at $from}]
+foreach phase $phases {
     set charge($phase) 0.0
 }
-set phase_at [dict create [dict get $frame offset_at] offset \
-    [dict get $frame signal_at] signal [dict get $frame reference_at] reference]
-foreach from [lrange $bounds 0 end-1] to [lrange $bounds 1 end] {
-    set phase [dict get $phase_at $from]
-    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
-            i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
-            c0 [lrange $s2_closed 0 end-1] c1 [lrange $s2_closed 1 end] {
-        if {$c0 && $c1 && $t0 >= $from && $t1 <= $to} {
-            set charge($phase) [expr {$charge($phase) + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-        }
+set index 0
+foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
+        i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
+        c0 [lrange $s2_closed 0 end-1] c1 [lrange $s2_closed 1 end] {
+    if {!$c0 || !$c1 || $t0 < [lindex $bounds 0]} {
+        continue
     }
+    while {$index < 3 && $t0 >= [lindex $bounds [expr {$index + 1}]]} {
+        incr index
+    }
+    if {$index == 3 || $t1 > [lindex $bounds [expr {$index + 1}]]} {
+        continue
+    }
+    set phase [lindex $phases $index]
+    set charge($phase) [expr {$charge($phase) + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
 }
 foreach phase {offset signal reference} {
     puts [format "s1_charge_%s_fc = %.4f" $phase [expr {$charge($phase) * 1e15}]]

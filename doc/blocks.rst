@@ -58,8 +58,10 @@ main sizes of the first cut.
 
 The figures below come from the schematic, in the runs named. The comparator
 figures were read from `signoff sim signoff/athbridge.toml comparator
---corner C`, the level shifter's from the same command with bench
-level_shifter, and the integrator's from bench integrator.
+--corner C`, the level shifter's and the integrator's from `signoff run
+signoff/athbridge.toml` with the final netlist. With S2 closed, the phase
+margin rose by about 15 degrees with the changes to cap_switches
+(doc/failures.rst, 1.7).
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +99,9 @@ level_shifter, and the integrator's from bench integrator.
      - 76.6, 50.2
      - 74.8, 44.9
    * - integrator phase margin, S2 closed, S2 open (deg)
-     - 105.9, 80.0
-     - 105.4, 80.0
-     - 105.7, 79.8
+     - 121.1, 80.0
+     - 123.8, 80.0
+     - 120.4, 79.8
 
 The level shifter also switches at ss_cold with VDDA raised to 3.6 V (rise
 7.7 ns, fall 3.8 ns, `--corner ss_cold --at vdd=3.6`). With the passive VCM and VTH string the threshold
