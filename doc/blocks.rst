@@ -108,7 +108,7 @@ The level shifter also switches at ss_cold with VDDA raised to 3.6 V (rise
 follows VDDA, from 1.08 V at ss_cold to 1.30 V at ff_hot. The delay spread
 at tt and ss_cold comes from the bench's 5 ns step limit together with the
 bulk-resistor network of the kit's HV cards. The same bench on the derived
-cards of the stand-in gives 1 ps at tt, and a 1 ns step limit gives 0 ps.
+cards of the stand-in gives 1 ps at tt.
 
 3. Interval sequence
 ====================

@@ -204,8 +204,9 @@ cards, "kit" one on the kit's cards.
      - waits for the drawn core
    * - 4
      - CPU figures of the stand-in, in doc/performance.rst
-     - 12 to 17 minutes a conversion on one core with gear, against the
-       budget of 10 minutes, which is not met (doc/performance.rst)
+     - in the CI run, 10.3 to 10.9 minutes a conversion on one core at tt,
+       9.8 to 10.1 at ff_hot and 13.4 to 14.6 at ss_cold, with gear, so the
+       budget of 10 minutes is not met. CI took 2,371 s on 8 cores.
    * - 5
      - tests/sequencer_tb.sv, nine cases; ``make dcstart``
      - all nine pass. From the DC operating point (stand-in, tt, +2 %) VG

@@ -19,9 +19,8 @@ network is off, it completes, and the circuit has 1,406 equations instead of
 xtrtol 7. Every figure below was measured with ngspice 45, one thread a run,
 on this machine's 8 cores (AMD EPYC), with 5 to 8 runs sharing them.
 
-The table gives the cost of the stand-in conversions of one ``signoff run
-signoff/athbridge.toml`` in the work tree, from ngspice's ``rusage all``. Up
-to 13 runs shared the 8 cores during it.
+The table gives the cost of the stand-in conversions in the CI run of
+section 6, from ngspice's ``rusage all``, with no more runs than cores.
 
 .. list-table::
    :header-rows: 1
@@ -35,43 +34,45 @@ to 13 runs shared the 8 cores during it.
      - 62,195
      - 21,643
      - 423,876
-     - 844
+     - 656
    * - tt, +2 %
      - 59,164
      - 20,035
      - 393,736
-     - 759
+     - 620
    * - ss_cold, -2 %
      - 61,548
      - 20,236
      - 457,197
-     - 1,000
+     - 877
    * - ss_cold, +2 %
      - 58,540
      - 18,898
      - 426,971
-     - 941
+     - 804
    * - ff_hot, -2 %
      - 60,332
      - 20,025
      - 398,207
-     - 768
+     - 609
    * - ff_hot, +2 %
      - 58,045
      - 18,887
      - 380,284
-     - 733
+     - 591
    * - tt, +2 %, ten mismatch samples
      - 58,247 to 61,135
      - 19,653 to 21,352
      - 383,578 to 429,986
-     - 697 to 805
+     - 620 to 775
 
 Each run needs about 5 iterations a timepoint, counting the rejected ones,
-and an iteration costs about 1.9 ms, or 4.4 us a MOS device.
+and an iteration costs about 1.6 ms, or 3.6 us a MOS device. The power run
+took 638 s and the start-up run 853 s.
 
-The budget of 10 minutes a conversion on one core is not met. Trapezoidal
-integration at a 20 ns step limit took 10 to 11 minutes at tt and ff_hot, but
+The budget of 10 minutes a conversion on one core is not met: tt takes 10.3
+to 10.9 minutes, ff_hot 9.8 to 10.1 and ss_cold 13.4 to 14.6. Trapezoidal
+integration at a 20 ns step limit took two thirds of gear's time, but
 stopped at ss_cold (section 2), and the clock costs nothing measurable: with
 the sequencer held in reset, 100 us took 2,019 timepoints with the 4 MHz clock
 running and the same 2,019 with it stopped. The time goes into the switching
@@ -196,7 +197,8 @@ the trap run at tt, +2 %), and the digital side sees the flip at the end of
 that step. OUT, and each phase time read from it, then carries up to one step
 of timing that the circuit does not have. The comparator bench shows the same
 with its four trips: the spread of its delay was 10.2 ns at a 20 ns step
-limit, 7.2 ns at 10 ns, 2.9 ns at 5 ns and 0 at 1 ns (trap, derived cards).
+limit, 7.2 ns at 10 ns and 2.9 ns at 5 ns (trap, derived cards), and the
+bench's own note gives 0 ps at 1 ns.
 Tighter trtol, chgtol, reltol, abstol or vntol left it between 8.9 and 12.9 ns.
 
 The conversion post script therefore reads each phase boundary from the
@@ -398,10 +400,15 @@ hundreds of microseconds (Tool and kit notes, section 5).
 6. CI
 =====
 
-One ``signoff run signoff/athbridge.toml`` in the work tree took 2,586 s in
-its spec group, while the records of ``make sweep``, ``make cable`` and
-``make dcstart`` ran beside it, with up to 13 runs on the 8 cores. It ended
-SIGNOFF OPEN, with the five 'tool:' rows and the two model rows open and
-every other row met. The 17 runs on the kit's cards stop within 250 us, so
-the 18 stand-in runs of 12 to 17 minutes each set the CI time. On a machine
-with 2 cores they would take about 2.5 hours, more than CI allows.
+``.ci/run`` was run once in a fresh clone of the final tree beside a copy of
+the shared folder, with an empty HOME, on 8 cores. It took 2,371 s of wall
+time, 2,358 s of it in the spec group of ``signoff run``, within the 60
+minutes aimed at. It ended SIGNOFF OPEN, with the five 'tool:' rows and the
+two model rows open and every other row met, and gave the same figures as the
+run in the work tree. The 17 runs on the kit's cards stop within 250 us, so
+the 18 stand-in runs of 10 to 15 minutes each set the CI time. On a machine
+with 2 cores they would take about 2 hours, about the whole time CI allows.
+
+A ``signoff run`` in the work tree, with the records of ``make sweep``, ``make
+cable`` and ``make dcstart`` beside it and up to 13 runs on the 8 cores, took
+2,586 s in its spec group, and its runs 12 to 17 minutes each.
