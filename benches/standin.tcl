@@ -117,12 +117,12 @@ set body [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
 
 # CPU, timepoints and iterations of every run go into its log
 set body [regsub -line {^run$} $body "run\nrusage all"]
+
 # The header's parameters, then each -param or -option, are set again after
 # the deck's own, as signoff does for its decks, so they win.
 set overrides [concat $header_parameters $overrides]
 set body [regsub -line {^\.end\s*$} $body "[join $overrides \n]\n.end"]
 
-# The header holds the corner's parameters and the 'at' values.
 textfile::write [file join $folder run.sp] [join [list $title $header_text ".include $netlist" $body] \n]
 
 # ---------------------------------------------------------------------------

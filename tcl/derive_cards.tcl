@@ -24,7 +24,6 @@ set kit    [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set output [file normalize [lindex $argv 0]]
 file mkdir $output
 
-
 # ---------------------------------------------------------------------------
 # Parameter card
 # ---------------------------------------------------------------------------
@@ -88,6 +87,7 @@ proc osdi_init {} {
 # plain and the mismatch corner sections.
 set probe [file join $output probe]
 file mkdir $probe
+textfile::write [file join $probe .spiceinit] [osdi_init]
 foreach section {mos_tt mos_tt_mismatch} {
     textfile::write [file join $probe check.sp] [join [list \
         "derived card check" \
@@ -97,7 +97,6 @@ foreach section {mos_tt mos_tt_mismatch} {
         "xn d g 0 0 sg13_hv_nmos w=1u l=0.45u" \
         "xp d g 0 0 sg13_hv_pmos w=1u l=0.45u" \
         ".control" "op" "showmod all" ".endc" ".end" ""] \n]
-    textfile::write [file join $probe .spiceinit] [osdi_init]
     set log [exec sh -c "cd '$probe' && ngspice -b check.sp 2>&1"]
     set models {}
     set values {}
