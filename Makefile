@@ -2,13 +2,15 @@
 # Makefile  project build and test targets
 # ---------------------------------------------------------------------------
 
-BUILD    := build
-PDK_ROOT ?= /opt/pdk
-CONFIG   := signoff/athbridge.toml
+BUILD       := build
+PDK_ROOT    ?= /opt/pdk
+PYTHON_EXE  ?= python3
+CONFIG      := signoff/athbridge.toml
+CORE_CONFIG := signoff/core.toml
 
-.PHONY: all check test signoff conversion check-tcl clean cards
+.PHONY: all check test signoff conversion check-tcl clean cards layout plots-layout
 
-all: sequencer cards
+all: sequencer cards layout
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
@@ -23,8 +25,12 @@ test: check-tcl check-rtl lint-rtl
 check-tcl:
 	tclsh tests/all.tcl
 
+# Both configurations run, and either one failing fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 # Reduced conversion at typical, both ends of the range.
 conversion: all
@@ -41,8 +47,31 @@ CARDS := $(BUILD)/cards/cornerMOShv.lib
 
 cards: $(CARDS)
 
-$(CARDS): tcl/derive_cards.tcl
+$(CARDS): tcl/derive_cards.tcl tcl/ngrun.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh tcl/derive_cards.tcl $(BUILD)/cards
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+LAYOUT := $(BUILD)/layout/core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
+
+plots-layout: $(LAYOUT)
+	mkdir -p doc/plots
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/snapshot.py $(LAYOUT) doc/plots/core_layout.png
+
+# Datasheet charts, committed under doc/plots. The phase-margin chart reads
+# the tables of the last `make signoff`.
+.PHONY: plots
+
+plots: plots-layout
+	tclsh tcl/plots.tcl doc/plots
 
 # ---------------------------------------------------------------------------
 # Records outside CI
@@ -83,6 +112,30 @@ fairness: all
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(RECORDS)/fairness/kit_$$bench || exit 1; \
 	  signoff sim $(CONFIG) standin_block --corner tt --samples 0 -D standin_deck=$$bench --out $(RECORDS)/fairness/derived_$$bench || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Crossings outside CI
+# ---------------------------------------------------------------------------
+# Each block's shortest bench at the corners of benches/crossings.toml, one
+# corner a call. The conversions simulate the extracted core.
+
+CROSSINGS         := benches/crossings.toml
+CROSSING_CORNERS  := slow_cold_low fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES  := integrator comparator level_shifter noise
+
+.PHONY: crossings
+
+crossings: all
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $(RECORDS)/crossings/$${bench}_$$corner || exit 1; \
+	  done; \
+	done
+	pids=""; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) standin_conversion --corner $$corner --samples 0 --at imbalance=-0.02,0.02 --out $(RECORDS)/crossings/standin_conversion_$$corner & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # ---------------------------------------------------------------------------
 # Sequencer

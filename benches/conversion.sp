@@ -12,7 +12,6 @@ reduced conversion of the whole circuit
 
 .control
 save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n)
-save @n.xdut.xcore.xsw.xns1.nsg13_hv_nmos[ids]
 run
 let time = time
 let cmp = v(xdut.cmp_i)
@@ -23,9 +22,8 @@ let vg = v(xdut.vg)
 let vint = v(xdut.vint)
 let inp_residual = v(inp) - v(bp_p)
 let inn_residual = v(inn) - v(bp_n)
-let s1_current = @n.xdut.xcore.xsw.xns1.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(out) cmp s1 s2 x vg vint inp_residual inn_residual s1_current
+wrdata conversion.dat v(out) cmp s1 s2 x vg vint inp_residual inn_residual
 .endc
 .end

@@ -87,37 +87,3 @@ puts [format "vg_min_v = %.4f" [tcl::mathfunc::min {*}[outdecode::column $table 
 # ---------------------------------------------------------------------------
 puts [format "vint_min_v = %.4f" [tcl::mathfunc::min {*}[outdecode::column $table vint]]]
 puts [format "vint_max_v = %.4f" [tcl::mathfunc::max {*}[outdecode::column $table vint]]]
-
-# ---------------------------------------------------------------------------
-# Charge through S1 while S2 is closed
-# ---------------------------------------------------------------------------
-# Channel charge of S1, drain X to VSS, integrated while S2 is above half
-# VDDA, for each phase of the frame.
-set s2_closed [lmap value [outdecode::column $table s2] {expr {$value > $vdda / 2}}]
-set current   [outdecode::column $table s1_current]
-set bounds    [dict get $frame bounds]
-set phase_at  [dict create [dict get $frame offset_at] offset \
-    [dict get $frame signal_at] signal [dict get $frame reference_at] reference]
-set phases    [lmap from [lrange $bounds 0 end-1] {dict get $phase_at $from}]
-foreach phase $phases {
-    set charge($phase) 0.0
-}
-set index 0
-foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] \
-        i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
-        c0 [lrange $s2_closed 0 end-1] c1 [lrange $s2_closed 1 end] {
-    if {!$c0 || !$c1 || $t0 < [lindex $bounds 0]} {
-        continue
-    }
-    while {$index < 3 && $t0 >= [lindex $bounds [expr {$index + 1}]]} {
-        incr index
-    }
-    if {$index == 3 || $t1 > [lindex $bounds [expr {$index + 1}]]} {
-        continue
-    }
-    set phase [lindex $phases $index]
-    set charge($phase) [expr {$charge($phase) + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-}
-foreach phase {offset signal reference} {
-    puts [format "s1_charge_%s_fc = %.4f" $phase [expr {$charge($phase) * 1e15}]]
-}

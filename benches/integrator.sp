@@ -39,10 +39,10 @@ xsw     busa busb l1 l2 l3 l4 x vg
 +       sel1 sel1b sel1 sel1b sel1 sel1b sel1 sel1b
 +       up upb dn dnb s1 s2 vdda 0 cap_switches
 
-* wire loads, estimated as in the core netlist
-cwvg    vg       0        0.3p
-cwx     x        0        1.5p
-cwvint  vint     0        0.1p
+* wiring and bottom plates, rounded up from the extracted core
+cwvg    vg       0        0.15p
+cwx     x        0        0.15p
+cwvint  vint     0        0.15p
 
 * comparator input, estimated
 ccmp    vint     0        50f

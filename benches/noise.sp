@@ -32,7 +32,7 @@ voff    off      0        0
 * charge on X is read instead as the integral of the current that the
 * switches deliver to it, copied into a 1 pF meter capacitor.
 xcaps   ls1 ls2 ls3 ls4 xsc 0 sampling_caps
-cwxs    xsc      0        1.5p
+cwxs    xsc      0        0.15p
 vqs     xsc      xs       0
 xsws    busa busb ls1 ls2 ls3 ls4 xs vgs
 +       off on off on off on off on
@@ -60,10 +60,10 @@ xswt    busa busb lt1 lt2 lt3 lt4 xt vg
 vshift  vint     vshift_l 1.1
 lservo  vshift_l vg       1e12
 
-* wire and comparator loads, estimated
-cwxt    xt       0        1.5p
-cwvg    vg       0        0.3p
-cwvint  vint     0        0.1p
+* wiring, rounded up from the extracted core, and the comparator input
+cwxt    xt       0        0.15p
+cwvg    vg       0        0.15p
+cwvint  vint     0        0.15p
 ccmp    vint     0        50f
 
 * idle buses

@@ -7,6 +7,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl textfile.tcl]
+source [file join $root tcl ngrun.tcl]
 
 proc fail {message} {
     puts stderr "standin: $message"
@@ -129,26 +130,8 @@ textfile::write [file join $folder run.sp] [join [list $title $header_text ".inc
 # Run
 # ---------------------------------------------------------------------------
 
-set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
-foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-    lappend init "osdi [file join [require_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi $name.osdi]"
-}
-textfile::write [file join $folder .spiceinit] "[join $init \n]\n"
-
-set log [file join $folder run.log]
-set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
-set text [textfile::read $log]
-foreach line [split $text \n] {
-    if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-        && [string is double -strict $value]} {
-        puts "$name = $value"
-    }
-}
-if {[regexp -line {^.*(timestep too small|simulation\(s\) aborted|Error).*$} $text stop]} {
-    fail "ngspice stopped: [string trim $stop]"
-}
-if {$status} {
-    fail "ngspice exited with an error, see $log"
+if {[catch {ngrun::run $folder [require_env PDK_ROOT]} message]} {
+    fail $message
 }
 
 # ---------------------------------------------------------------------------

@@ -166,3 +166,25 @@ One stand-in run with gear, a 20 ns step limit and reltol 1e-4 stopped with
 'timestep too small' at 122.7 us at tt, and the trapezoidal runs of 3.6
 stopped at ss_cold. The derived cards make the stops rare, not impossible,
 so the stand-in rows fail loudly when a run stops.
+
+4. Drawn core
+=============
+
+4.1 M3 error grew without the estimated load on X
+-------------------------------------------------
+The schematic carried an estimated 1.5 pF of wiring on X, and the stand-in
+conversion gave 14.4 and 3.2 ppm FS at tt (-2 %, +2 %). A first drawing of
+the core, which was not kept, put only 0.14 pF on X. Its extracted
+conversion gave 203.4 and 149.2 ppm FS at tt and 447.5 ppm FS at -2 % at the
+fast corner with VDDA at 3.0 V, within 55 ppm FS of the limit. The schematic
+with the estimated loads taken out gave 500.3 and 372.3 ppm FS, and a run at
+reltol 1e-4 moved the figure by 2 ppm FS, so the error is in the circuit and
+not in the simulator. The share of S1's channel charge that stays on X when
+S1 opens depends on the impedance that X sees, which differs from phase to
+phase (the left plates sit on the cable in the signal phase and idle behind
+15 kOhm in the offset phase), so it does not cancel. Two 1.25 pF cap_cmim
+from X to VSS at the ends of the capacitor row now bring C_X to the planned
+23 pF. On the schematic with no estimated loads the stand-in then gave 35.7
+and 15.8 ppm FS at tt (``signoff sim signoff/athbridge.toml
+standin_conversion --corner tt``, record ballast_sch).
+

@@ -1,6 +1,11 @@
 * ---------------------------------------------------------------------------
 * core.sp  drawn core: divider, switch matrix, Ci, integrator
 * ---------------------------------------------------------------------------
+.include divider.sp
+.include tap_matrix.sp
+.include sampling_caps.sp
+.include cap_switches.sp
+.include ota.sp
 .include integrator.sp
 
 .subckt core VDDA VSS SENSEP SENSEN INP INN VG VINT VCM IB_OTA
@@ -22,22 +27,4 @@ xsw   BUSA BUSB L1 L2 L3 L4 X VG
 * integrator
 xint  VG VINT VCM IB_OTA VDDA VSS integrator
 
-* wire loads, estimated until the core is drawn
-* X and VG run shielded, so their load is mostly the shield
-cwx   X    VSS 1.5p
-cwvg  VG   VSS 0.3p
-cwa   BUSA VSS 0.4p
-cwb   BUSB VSS 0.4p
-cwl1  L1   VSS 50f
-cwl2  L2   VSS 50f
-cwl3  L3   VSS 50f
-cwl4  L4   VSS 50f
-cwt2  T2   VSS 30f
-cwt3  T3   VSS 30f
-cwt4  T4   VSS 30f
-cwt5  T5   VSS 30f
-cwt6  T6   VSS 30f
-cwt7  T7   VSS 30f
-cwt8  T8   VSS 30f
-cwvi  VINT VSS 0.1p
 .ends core

@@ -17,11 +17,6 @@ xcib  VINT  VG    cap_cmim w=73u   l=73u                  ; 8.0 pF, reversed hal
 * output compensation
 xcc   VINT  VSS   cap_cmim w=25.8u l=25.8u                ; 1.0 pF, 80 deg with S2 open
 
-* bottom plates to substrate, estimated
-* Metal5 about 5 um over substrate: 7 aF/um2 on 5330 um2
-cbg   VG    VSS   37f
-cbv   VINT  VSS   37f
-
 .ends integrator_open
 
 .subckt integrator VG VINT VCM IB VDDA VSS

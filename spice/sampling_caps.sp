@@ -15,11 +15,9 @@ xc3b  X   L3  cap_cmim w=40.8u l=40.8u
 xc4a  L4  X   cap_cmim w=40.8u l=40.8u
 xc4b  X   L4  cap_cmim w=40.8u l=40.8u
 
-* bottom plates to substrate, estimated
-* Metal5 about 5 um over substrate: 7 aF/um2 on 1665 um2
-cb1   L1  VSS 12f
-cb2   L2  VSS 12f
-cb3   L3  VSS 12f
-cb4   L4  VSS 12f
-cbx   X   VSS 48f
+* ballast from X to VSS, two halves at the ends of the array
+* It brings C_X to the planned 23 pF. With X's wiring alone (0.14 pF) the
+* share of S1's channel charge left on X differs from phase to phase.
+xcxa  X   VSS cap_cmim w=28.9u l=28.9u                    ; 1.25 pF
+xcxb  X   VSS cap_cmim w=28.9u l=28.9u                    ; 1.25 pF
 .ends sampling_caps

@@ -1,7 +1,6 @@
 * ---------------------------------------------------------------------------
 * top.sp  athbridge top level with the sequencer model
 * ---------------------------------------------------------------------------
-.include core.sp
 
 .subckt athbridge VDDA VDDD VSS SENSEP SENSEN INP INN IREF CLK RST_N EN FAST OUT
 

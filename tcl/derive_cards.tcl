@@ -8,6 +8,7 @@
 # runs. The kit's files are read, never changed.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+source [file join [file dirname [file normalize [info script]]] ngrun.tcl]
 
 proc fail {message} {
     puts stderr "derive_cards: $message"
@@ -77,7 +78,7 @@ foreach file {sg13g2_moshv_mod.lib sg13g2_moshv_mod_mismatch.lib cornerMOShv.lib
 proc osdi_init {} {
     set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set lines {"set num_threads=1"}
-    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+    foreach name $ngrun::osdi {
         lappend lines "osdi [file join $folder $name.osdi]"
     }
     return "[join $lines \n]\n"

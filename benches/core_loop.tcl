@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# core_loop.tcl  loop gain of the extracted core
+# ---------------------------------------------------------------------------
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl textfile.tcl]
+source [file join $root tcl ngrun.tcl]
+source [file join $root tcl netlist.tcl]
+
+proc fail {message} {
+    puts stderr "core_loop: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# ---------------------------------------------------------------------------
+# Opened core
+# ---------------------------------------------------------------------------
+
+# The OTA's inverting gates are the only MOS gates on VG in the drawn core.
+if {[catch {netlist::break_gate [textfile::read $env(SIGNOFF_NETLIST)] core VG GATE} broken]} {
+    fail $broken
+}
+lassign $broken text moved
+puts "gates_moved = $moved"
+textfile::write [file join $folder core_open.spice] $text
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+set body [split [textfile::read [file join $root benches core_loop.sp]] \n]
+set deck [list [lindex $body 0] [textfile::read $env(SIGNOFF_HEADER)] ".include core_open.spice"]
+lappend deck [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
+textfile::write [file join $folder run.sp] [join $deck \n]
+
+if {[catch {ngrun::run $folder $env(PDK_ROOT)} message]} {
+    fail $message
+}
+if {![regexp -line {^pm_deg = \S+$} [textfile::read [file join $folder run.log]]]} {
+    fail "no pm_deg in run.log"
+}

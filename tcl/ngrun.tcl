@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# ngrun.tcl  batch ngspice run in a signoff run folder
+# ---------------------------------------------------------------------------
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] textfile.tcl]
+
+namespace eval ngrun {
+    variable osdi {psp103 psp103_nqs r3_cmc mosvar}
+}
+
+# Runs FOLDER/run.sp, prints every "name = number" line of the log and
+# returns the log. A stop, an error line or a non-zero exit raises an error.
+proc ngrun::run {folder pdk_root} {
+    variable osdi
+
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach name $osdi {
+        lappend init "osdi [file join $pdk_root ihp-sg13g2 libs.tech ngspice osdi $name.osdi]"
+    }
+    textfile::write [file join $folder .spiceinit] "[join $init \n]\n"
+
+    set log [file join $folder run.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
+    set text [textfile::read $log]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            puts "$name = $value"
+        }
+    }
+    if {[regexp -line {^.*(timestep too small|simulation\(s\) aborted|Error).*$} $text stop]} {
+        error "ngspice stopped: [string trim $stop]"
+    }
+    if {$status} {
+        error "ngspice exited with an error, see $log"
+    }
+    return $text
+}
