@@ -52,11 +52,11 @@ the run or test that covers it.
      - serious
      - The OTA holds VG at VCM (0.5 V) while S1 still goes to VSS. C0 is
        removed and the offset packet is C_X VCM, so X and VG stay above VSS.
-     - conversion bench prints ``x_min_v``, ``vg_min_v`` and the channel
-       charge of S1 while S2 is closed in each phase
-       (``s1_charge_offset_fc``, ``s1_charge_signal_fc``,
-       ``s1_charge_reference_fc``) at every corner. Rows standin_x_floor
-       and standin_vg_floor hold X and VG on the stand-in.
+     - conversion bench prints ``x_min_v`` and ``vg_min_v`` at every
+       corner. Rows standin_x_floor and standin_vg_floor hold X and VG on
+       the stand-in. The channel charge of S1 was printed on the schematic
+       and was dropped with the drawn core, whose extraction renumbers the
+       devices.
    * - 3
      - Control lines that move while S2 is closed differed between phases
        (four Ci gate pairs in phase 1, one in phase 2, none in phase 3), at
@@ -65,9 +65,10 @@ the run or test that covers it.
      - One common UP and DOWN gate pair moves every Ci from its upper to its
        lower node in every interval, and an idle Ci goes from VSS to VSS.
        Every other selection moves only while S1 holds X.
-     - cap_switches and the sequencer's step table. The coupling list from
-       the extracted core and the extracted-core conversion wait for the
-       layout (listed in signoff/pending).
+     - cap_switches and the sequencer's step table; bench core_coupling,
+       which lists the extracted capacitance from X and VG to every control
+       line and bus, and row core_shielding; section 5 gives its effect on
+       M3 in each phase.
    * - 4
      - The long runs did not fit the CPU budget (8 MHz clock, warm-up phase,
        12 to 18 minutes a run, 80 to 115 minutes of CI).
@@ -241,3 +242,54 @@ cards, "kit" one on the kit's cards.
      - lowest X -0.017 to -0.027 V at every corner, against -0.41 V
        before. No frame error at any corner, both ends; with the old start
        the ff_hot conversion at +2 % had one, and 6,487 ppm FS.
+
+5. Coupling to X and VG in the drawn core
+=========================================
+
+A line coupled to X or VG by C adds a charge of about C VDDA to the packet of
+each interval in which it moves while S2 is closed, or while S1 is open
+before S2 closes. With B = Ci VBS/8 (about 2.06 pC), a charge d per interval
+in one phase alone moves M3 by d/B in the signal phase, by -M3 d/B in the
+reference phase and by -(1 - M3) d/B in the offset phase. Full scale is
+1.28, so one aF that swings 3.3 V in one phase alone moves M3 by up to
+1.25 ppm FS. A charge that is the same in every interval of every phase
+joins the offset packet and cancels.
+
+The table lists every line with a coupling to X or VG in the extracted core
+(bench core_coupling in ``signoff run signoff/core.toml``), its sensitivity
+in each phase at M3 = +0.64 (imbalance +2 %), and its effect as the sequence
+moves it. Every other control line (P0 to P8 and their complements, SEL1 to
+SEL4 and their complements, UP, UPB, DN, DNB) and both buses have no
+coupling to X or VG in the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 12 12 28
+
+   * - line
+     - to X (aF)
+     - to VG (aF)
+     - signal phase alone (ppm FS)
+     - reference phase alone (ppm FS)
+     - offset phase alone (ppm FS)
+     - as sequenced
+   * - S1
+     - 143.6
+     - 2.9
+     - 183.1
+     - -117.2
+     - -65.9
+     - moves twice in every interval of every phase, so it cancels
+   * - S2
+     - 122.5
+     - 76.9
+     - 249.3
+     - -159.5
+     - -89.7
+     - moves twice in every interval of every phase, so it cancels
+
+The left plates L1 to L4 couple 12.1 to 15.5 fF to X through their wiring.
+That charge is part of each Ci's own packet, so it acts as a Ci mismatch of
+up to 0.06 %, which the rotation of the pieces cancels. The remaining error
+from the coupling is in the extracted-core conversion (section 4, finding 3).
+
