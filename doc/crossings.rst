@@ -1,0 +1,107 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst  block benches at the corner crossings
+.. ---------------------------------------------------------------------------
+
+=====================
+athbridge crossings
+=====================
+
+1. Corners
+==========
+
+The crossings place the process, the supply, the temperature and the passive
+corners against each other beyond the three corners of the sign-off. They
+are defined in benches/crossings.toml, which includes the project's
+configuration, and ``make crossings`` runs each block's shortest bench there,
+one corner a call. They are run outside CI, and each run leaves its figures
+in build/records/crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - crossing
+     - MOS
+     - VDDA (V)
+     - VDDD (V)
+     - temperature (C)
+     - res
+     - cap
+   * - slow_cold_low
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - typical
+     - typical
+   * - fast_hot_low
+     - ff
+     - 3.0
+     - 1.08
+     - 105
+     - typical
+     - typical
+   * - slow_mos_fast_passives
+     - ss
+     - 3.3
+     - 1.2
+     - 27
+     - bcs
+     - bcs
+   * - fast_mos_slow_passives
+     - ff
+     - 3.3
+     - 1.2
+     - 27
+     - wcs
+     - wcs
+
+2. Block benches
+================
+
+The block benches run on the kit's cards and on the schematic of the blocks
+they hold, with the wiring loads of the extracted core. The table gives the
+figure that each one's row holds, and the comparator's delay and hysteresis,
+which no row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure (limit)
+     - slow_cold_low
+     - fast_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - integrator phase margin (>= 55 deg)
+     - 78.1
+     - 79.2
+     - 78.0
+     - 79.3
+   * - OTA current (uA)
+     - 158.6
+     - 166.4
+     - 162.8
+     - 164.1
+   * - comparator delay (ns)
+     - 29.6
+     - 19.9
+     - 29.8
+     - 23.5
+   * - comparator hysteresis (mV)
+     - 4.58
+     - 4.68
+     - 4.95
+     - 4.58
+   * - level shifter beyond the rails (<= 50 mV)
+     - 4.3
+     - 6.0
+     - 5.8
+     - 7.5
+   * - noise referred to Vout, estimate from .noise (<= 2 uV rms)
+     - 1.00
+     - 1.27
+     - 1.16
+     - 1.11
+
+Every block works at every crossing and meets its row.
