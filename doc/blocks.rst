@@ -25,8 +25,8 @@ main sizes of the first cut.
      - 18 HV transmission gates onto bus A and bus B
      - NMOS 2/0.45 um, PMOS 4/0.4 um
    * - sampling_caps
-     - four Ci of two anti-parallel cap_cmim halves
-     - 2 x 2.5 pF each
+     - four Ci of two anti-parallel cap_cmim halves, and a ballast on X
+     - 2 x 2.5 pF each, ballast 2 x 1.25 pF to VSS
    * - cap_switches
      - upper and lower node selection, common UP and DOWN gates, S1, S2
      - S1 NMOS 8/0.45 um, S2 4/0.45 um, VSS selections 0.5/2 um
@@ -56,12 +56,15 @@ main sizes of the first cut.
 2. Block benches
 ================
 
-The figures below come from the schematic, in the runs named. The comparator
-figures were read from `signoff sim signoff/athbridge.toml comparator
---corner C`, the level shifter's and the integrator's from `signoff run
-signoff/athbridge.toml` with the final netlist. With S2 closed, the phase
-margin rose by about 15 degrees with the changes to cap_switches
-(doc/failures.rst, 1.7).
+The figures below come from the schematic, in the runs named, except the
+last row. The comparator figures were read from `signoff sim
+signoff/athbridge.toml comparator --corner C`, the level shifter's and the
+integrator's from the CI run of `signoff run signoff/athbridge.toml`, in which
+the integrator bench carries the wiring loads of the extracted core and the
+ballast on X. The last row is the core_loop bench of `signoff run
+signoff/core.toml` in the same CI run, on the extracted core. With S2 closed,
+the phase margin rose by about 15 degrees with the changes to cap_switches
+(athbridge failures, section 1.7).
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +98,17 @@ margin rose by about 15 degrees with the changes to cap_switches
      - 4.3
      - 7.6
    * - integrator loop gain, S2 open: DC gain (dB), unity gain (MHz)
-     - 75.8, 47.9
-     - 76.6, 50.2
-     - 74.8, 44.9
+     - 75.9, 54.1
+     - 76.7, 56.1
+     - 74.9, 51.0
    * - integrator phase margin, S2 closed, S2 open (deg)
-     - 121.1, 80.0
-     - 123.8, 80.0
-     - 120.4, 79.8
+     - 123.4, 78.7
+     - 126.2, 78.8
+     - 122.4, 78.4
+   * - integrator phase margin on the extracted core, worse case (deg)
+     - 75.7
+     - 76.0
+     - 75.1
 
 The level shifter also switches at ss_cold with VDDA raised to 3.6 V (rise
 7.7 ns, fall 3.8 ns, `--corner ss_cold --at vdd=3.6`). With the passive VCM and VTH string the threshold
@@ -117,7 +124,7 @@ The sequencer runs one interval of switch steps after every trip. The table
 counts CLK periods of 250 ns from the rise of S (rtl/sequencer.sv). DOWN
 opens a clock before the selection moves, and UP closes with it, so every
 left plate floats while the selection moves and X is never kicked below VSS
-by a plate that follows its lower node (doc/failures.rst, 1.7).
+by a plate that follows its lower node (athbridge failures, section 1.7).
 
 .. list-table::
    :header-rows: 1

@@ -105,3 +105,55 @@ which no row holds.
      - 1.11
 
 Every block works at every crossing and meets its row.
+
+3. Whole-circuit conversion
+===========================
+
+The stand-in conversion (derived HV cards, the extracted core, imbalance
+-2 % and +2 %) is the shortest bench of the divider, the tap matrix, the
+sampling capacitors and their switches. The table gives its figures at each
+crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure (limit)
+     - slow_cold_low
+     - fast_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - M3 error, -2 % (<= 500 ppm FS)
+     - stopped at 815.4 us
+     - 8.9
+     - 22.8
+     - stopped at 80.9 us
+   * - M3 error, +2 % (<= 500 ppm FS)
+     - 3.8
+     - 18.2
+     - 26.2
+     - stopped at 53.4 us
+   * - frame errors (0)
+     - 0
+     - 0, 0
+     - 0, 0
+     - none decoded
+   * - lowest X (>= -0.1 V)
+     - -0.018
+     - -0.022
+     - -0.022
+     - none measured
+   * - lowest VG (>= 0.1 V)
+     - 0.137
+     - 0.146
+     - 0.150
+     - none measured
+
+Three of the eight runs stopped with 'timestep too small' before the frame
+ended, each with the step falling to 6.25e-20 s at a node inside one of the
+kit's sg13g2_buf_1 cells that drive the level shifters. The stop is the
+simulator's runaway Newton iterate described in Tool and kit notes,
+section 5, which the derived cards make rare but not impossible (athbridge
+failures, section 3.8). These crossings are listed in signoff/pending with a reason
+that starts with 'tool:'. Every run that completed meets every row, with the
+largest M3 error 26.2 ppm FS.

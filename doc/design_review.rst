@@ -16,7 +16,8 @@ schematics follow. The first whole-circuit netlist was then reviewed block by
 block, with its long runs reproduced, and a second reading of the plan added
 the start from below the threshold. Section 3 holds those findings. No limit
 was eased. The last column names the run or test that covers each fault, and
-section 4 gives the figures seen so far.
+section 4 gives the figures seen so far. Section 5 gives the coupling of X
+and VG in the drawn core and its effect on M3.
 
 2. Findings
 ===========
@@ -77,7 +78,7 @@ the run or test that covers it.
        steady state with the first three phases measured, 17 shifted control
        lines, only the needed nodes saved, and the mismatch run at +2 % only.
      - CPU time, timepoints and iterations of one conversion run, and CI's
-       wall time, in doc/performance.rst.
+       wall time, in athbridge performance.
    * - 5
      - OUT toggled by raw comparator edges could be inverted for good by a
        lost or doubled edge, for example after an EN pulse at ss_cold.
@@ -174,9 +175,12 @@ the second reading of the plan, in the same form.
 4. Status of the covering runs
 ==============================
 
-The table gives, for each finding, what was run and what it showed. Every
-figure is from the schematic. "Stand-in" marks a run on the derived HV
-cards, "kit" one on the kit's cards.
+The table gives, for each finding, what was run and what it showed. "CI"
+marks the CI run of ``.ci/run`` on the commit that drew the core, in which
+the whole-circuit runs simulate the extracted core. The records of ``make
+cable`` and ``make dcstart`` were made on the schematic before the core was
+drawn. "Stand-in" marks a run on the derived HV cards, "kit" one on the
+kit's cards.
 
 .. list-table::
    :header-rows: 1
@@ -186,62 +190,61 @@ cards, "kit" one on the kit's cards.
      - run
      - result
    * - 1
-     - stand-in conversion at every corner, both ends, cable 100 pF
-       (``signoff run``); ``make cable``, tt with 10 pF
+     - stand-in conversion at every corner, both ends, cable 100 pF (CI);
+       ``make cable``, tt with 10 pF (schematic)
      - INP residual at S1 opening and INN residual at S2 opening within
-       0.07 uV at every corner (stand-in). In the mismatch samples the INP
-       residual reached -0.196 uV. With 10 pF of cable (``make cable``) the
-       M3 error was 3.1 ppm FS at -2 % and 19.5 ppm FS at +2 %, against 14.4
-       and 3.2 ppm FS with 100 pF, a difference of 11 and 16 ppm FS.
+       0.16 uV at every corner (CI, stand-in, extracted core). With 10 pF of
+       cable (``make cable``) the M3 error was 3.1 ppm FS at -2 % and
+       19.5 ppm FS at +2 %, against 14.4 and 3.2 ppm FS with 100 pF, a
+       difference of 11 and 16 ppm FS.
    * - 2
-     - lowest X and VG, and the channel charge of S1 while S2 is closed, in
-       the stand-in runs of ``signoff run``
-     - lowest X -0.027 V (ff_hot, -2 %) and lowest VG 0.197 V (ss_cold). At
-       ff_hot S1 passes 10.84 to 10.86 fC in each phase, the same in all
-       three phases within 0.014 fC, so it cancels. At tt it is 0.014 fC a
-       phase.
+     - lowest X and VG in the stand-in runs (CI)
+     - lowest X -0.028 V (ff_hot) and lowest VG 0.134 V (ss_cold). The
+       ballast on X lowers VG at S2 closing from about 0.2 V, since the
+       charge sharing now takes a larger C_X from 0 V.
    * - 3
-     - none yet
-     - waits for the drawn core
+     - bench core_coupling (CI, extracted core); the stand-in conversion on
+       the extracted core (CI)
+     - no coupling from X or VG to P0 to P8, SEL1 to SEL4, UP, DN, their
+       complements or the buses; S1 and S2 couple 0.08 to 0.14 fF at their own
+       switches (section 5). The extracted-core conversion gives 7.0 and
+       3.6 ppm FS at tt, and 111.8 ppm FS at worst (ff_hot, -2 %).
    * - 4
-     - CPU figures of the stand-in, in doc/performance.rst
-     - in the CI run, 10.3 to 10.9 minutes a conversion on one core at tt,
-       9.8 to 10.1 at ff_hot and 13.4 to 14.6 at ss_cold, with gear, so the
-       budget of 10 minutes is not met. CI took 2,371 s on 8 cores.
+     - CPU figures of the stand-in (CI), in athbridge performance
+     - 11.6 to 12.9 minutes a conversion on one core at tt, 11.7 to 12.3 at
+       ff_hot and 16.9 to 18.1 at ss_cold, with gear, so the budget of 10
+       minutes is not met. CI took 2,581 s on 8 cores.
    * - 5
-     - tests/sequencer_tb.sv, nine cases; ``make dcstart``
+     - tests/sequencer_tb.sv, nine cases (CI); ``make dcstart`` (schematic)
      - all nine pass. From the DC operating point (stand-in, tt, +2 %) VG
        starts at VDDA and Vint at 0 V, and the first dump kicks Vint to
        -0.85 V. Vint passes VTH 43 us after the start, and the signal,
        reference and offset phases that follow decode with no frame error
        and 1.4 ppm FS.
    * - 7
-     - tests/sequencer_tb.sv, FAST toggled at each phase boundary
+     - tests/sequencer_tb.sv, FAST toggled at each phase boundary (CI)
      - passes
    * - 8
-     - conversion and power benches on the kit's cards in ``signoff run``;
-       the stand-in rows
-     - on the kit's cards every run stops, at 123.4 us and 43.9 us at tt
-       (the device where the runaway started was not traced), between
-       107 us and 227 us at ss_cold and ff_hot, and between 4.4 us and
-       250 us in the ten mismatch samples. Every stand-in run completed.
+     - conversion and power benches on the kit's cards (CI); the stand-in
+       rows (CI)
+     - on the kit's cards every run stops, at 40.6 us and 46.1 us at tt,
+       between 61.6 us and 261.4 us at ss_cold and ff_hot, and between
+       4.4 us and 148.5 us in the ten mismatch samples. Every stand-in run
+       completed.
    * - 9
-     - level_shifter bench in ``signoff run``, row shifter_rails
+     - level_shifter bench, row shifter_rails (CI); fault
+       gate_driven_shifter (CI)
      - outputs within 6.2 mV (tt), 4.3 mV (ss_cold) and 7.6 mV (ff_hot) of
-       the rails, against 107 to 162 mV with the gate-driven pull-downs
+       the rails. The planted gate-driven pull-downs fail the row.
    * - 10
-     - row startup_frame in ``signoff run`` (stand-in, tt, +2 %)
-     - Vint was at 0.02 V at the release and the comparator output high. The
-       dumps followed back to back until Vint passed VTH, about 30 us later,
-       and the signal, reference and offset phases that followed decoded
-       with no frame error and an M3 error of 51.1 ppm FS. During the
-       recovery Vint fell to -0.35 V, below VSS, which happens only in this
-       start from the rail.
+     - row startup_frame (CI, stand-in, tt, +2 %)
+     - the dumps followed back to back from the low rail until Vint passed
+       VTH, and the signal, reference and offset phases that followed
+       decoded with no frame error and an M3 error of 14.3 ppm FS.
    * - 12
-     - rows standin_x_floor and standin_function in ``signoff run``
-     - lowest X -0.017 to -0.027 V at every corner, against -0.41 V
-       before. No frame error at any corner, both ends; with the old start
-       the ff_hot conversion at +2 % had one, and 6,487 ppm FS.
+     - rows standin_x_floor and standin_function (CI)
+     - lowest X -0.017 to -0.028 V at every corner, against -0.41 V before
+       the fix. No frame error at any corner, both ends.
 
 5. Coupling to X and VG in the drawn core
 =========================================

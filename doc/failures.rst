@@ -128,7 +128,7 @@ at a switching event of the control lines, at a time that changes with every
 setting. A Newton iterate in a PSP103 device runs away to kV, the model
 returns NaN, and ngspice 45 retries every smaller step from that NaN. No
 setting and no circuit change tried here carries the kit's HV cards through a
-frame (doc/performance.rst). The rows that need a whole run are pending with
+frame (athbridge performance). The rows that need a whole run are pending with
 'tool:' reasons, and the same decks run on HV cards derived from the kit's,
 in which the bulk-resistor network follows rfmode as in the LV cards.
 
@@ -139,7 +139,7 @@ FS at tt, +2 %, with the step limit and the integration method. The
 simulator took one step of up to the step limit across the comparator's
 flip, and OUT followed the end of that step. The post script now reads each
 phase boundary from the integrator ramp before the trip behind the OUT edge
-(doc/performance.rst, section 3), and still prints the OUT figure.
+(athbridge performance, section 3), and still prints the OUT figure.
 
 3.6 Trapezoidal integration stopped at ss_cold
 ----------------------------------------------

@@ -43,7 +43,7 @@ The layout choices that the conversion depends on are listed below.
        wired both ways round. The dummies have both plates on VSS.
    * - ballast on X
      - two 1.25 pF cap_cmim from X to VSS at the two ends of the row, which
-       bring C_X to the planned 23 pF (doc/failures.rst, section 4.1)
+       bring C_X to the planned 23 pF (athbridge failures, section 4.1)
    * - divider
      - the eight rppd segments in the order 1 3 5 7 8 6 4 2, with a shorted
        dummy at each end

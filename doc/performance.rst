@@ -10,14 +10,18 @@ athbridge performance
 =====================
 
 A reduced conversion simulates the whole circuit for 1.0 ms: reset, the start
-near the steady state and the first three phases of 32 intervals each. The
-netlist holds 437 MOS devices (315 sg13_hv, 122 sg13_lv in the kit's standard
-cells), 10 rppd and 17 cap_cmim. On the kit's cards it stops before the frame
-ends (section 5). On the derived HV cards of the stand-in, whose bulk-resistor
-network is off, it completes, and the circuit has 1,406 equations instead of
-2,906. The decks integrate with gear at a 50 ns step limit, reltol 1e-3 and
-xtrtol 7. Every figure below was measured with ngspice 45, one thread a run,
-on this machine's 8 cores (AMD EPYC), with 5 to 8 runs sharing them.
+near the steady state and the first three phases of 32 intervals each. With
+the extracted core the netlist holds 471 MOS devices (349 sg13_hv, 122 sg13_lv
+in the kit's standard cells), 784 extracted wiring capacitors, 19 cap_cmim
+and the rppd of the divider and the bias string. The extracted core has 129
+MOS devices against the schematic's 95, because its input pair and the wide
+devices are drawn in pieces. On the kit's cards the run stops before the
+frame ends (section 5). On the derived HV cards of the stand-in, whose
+bulk-resistor network is off, it completes, with 1,529 equations (1,406 with
+the schematic core). The decks integrate with gear at a 50 ns step limit,
+reltol 1e-3 and xtrtol 7. Every figure below was measured with ngspice 45,
+one thread a run, on this machine's 8 cores (AMD EPYC), with 5 to 8 runs
+sharing them.
 
 The table gives the cost of the stand-in conversions in the CI run of
 section 6, from ngspice's ``rusage all``, with no more runs than cores.
@@ -31,47 +35,49 @@ section 6, from ngspice's ``rusage all``, with no more runs than cores.
      - iterations
      - CPU (s)
    * - tt, -2 %
-     - 62,195
-     - 21,643
-     - 423,876
-     - 656
+     - 59,926
+     - 19,970
+     - 401,981
+     - 775
    * - tt, +2 %
-     - 59,164
-     - 20,035
-     - 393,736
-     - 620
+     - 57,347
+     - 18,838
+     - 376,111
+     - 694
    * - ss_cold, -2 %
-     - 61,548
-     - 20,236
-     - 457,197
-     - 877
+     - 59,478
+     - 19,604
+     - 441,690
+     - 1,084
    * - ss_cold, +2 %
-     - 58,540
-     - 18,898
-     - 426,971
-     - 804
+     - 56,788
+     - 18,329
+     - 415,258
+     - 1,012
    * - ff_hot, -2 %
-     - 60,332
-     - 20,025
-     - 398,207
-     - 609
+     - 59,593
+     - 18,967
+     - 389,126
+     - 739
    * - ff_hot, +2 %
-     - 58,045
-     - 18,887
-     - 380,284
-     - 591
+     - 57,417
+     - 17,882
+     - 370,769
+     - 703
    * - tt, +2 %, ten mismatch samples
-     - 58,247 to 61,135
-     - 19,653 to 21,352
-     - 383,578 to 429,986
-     - 620 to 775
+     - 56,647 to 59,102
+     - 18,766 to 20,106
+     - 368,176 to 404,180
+     - 706 to 812
 
 Each run needs about 5 iterations a timepoint, counting the rejected ones,
-and an iteration costs about 1.6 ms, or 3.6 us a MOS device. The power run
-took 638 s and the start-up run 853 s.
+and an iteration costs about 1.9 ms, or 4.0 us a MOS device. The power run
+took 664 s and the start-up run 885 s.
 
-The budget of 10 minutes a conversion on one core is not met: tt takes 10.3
-to 10.9 minutes, ff_hot 9.8 to 10.1 and ss_cold 13.4 to 14.6. Trapezoidal
+The budget of 10 minutes a conversion on one core is not met: tt takes 11.6
+to 12.9 minutes, ff_hot 11.7 to 12.3 and ss_cold 16.9 to 18.1. The schematic
+core took 10.3 to 10.9 minutes at tt, so the extracted wiring adds about
+15 %. Trapezoidal
 integration at a 20 ns step limit took two thirds of gear's time, but
 stopped at ss_cold (section 2), and the clock costs nothing measurable: with
 the sequencer held in reset, 100 us took 2,019 timepoints with the 4 MHz clock
@@ -373,9 +379,9 @@ and with gear at a 50 ns limit (562 s), and stopped at 206 us with gear at a
 
 The conversion and power benches run on the kit's cards in every ``signoff
 run``, with the decks' setting (gear, 50 ns, reltol 1e-3). The table gives
-where each run of one ``signoff run signoff/athbridge.toml`` in the work tree
-stopped with 'timestep too small'. The device in which the runaway started
-was not traced in these runs.
+where each run of the CI run of section 6, with the extracted core, stopped
+with 'timestep too small'. The device in which the runaway started was not
+traced in these runs.
 
 .. list-table::
    :header-rows: 1
@@ -383,32 +389,31 @@ was not traced in these runs.
    * - run
      - stopped at
    * - conversion tt, -2 % and +2 %
-     - 123.4 us and 43.9 us
+     - 40.6 us and 46.1 us
    * - conversion ss_cold, -2 % and +2 %
-     - 217.7 us and 226.7 us
+     - 61.6 us and 127.2 us
    * - conversion ff_hot, -2 % and +2 %
-     - 225.2 us and 107.1 us
+     - 261.4 us and 244.9 us
    * - conversion tt, +2 %, mismatch samples 1 to 10
-     - 92.9, 249.9, 12.1, 4.4, 67.4, 29.1, 15.4, 36.4, 45.7 and 14.9 us
+     - 148.5, 21.1, 20.9, 4.4, 12.9, 47.2, 7.1, 122.9, 111.6 and 15.4 us
    * - power tt
-     - 43.9 us
+     - 46.1 us
 
-On the first netlist the same runs stopped between 10.5 us and 609.6 us. A
+With the schematic core the same runs stopped between 4.4 us and 249.9 us,
+and on the first netlist between 10.5 us and 609.6 us. A
 stop time says little about the circuit, since a shunt of 1 fS moved it by
 hundreds of microseconds (Tool and kit notes, section 5).
 
 6. CI
 =====
 
-``.ci/run`` was run once in a fresh clone of the final tree beside a copy of
-the shared folder, with an empty HOME, on 8 cores. It took 2,371 s of wall
-time, 2,358 s of it in the spec group of ``signoff run``, within the 60
-minutes aimed at. It ended SIGNOFF OPEN, with the five 'tool:' rows and the
-two model rows open and every other row met, and gave the same figures as the
-run in the work tree. The 17 runs on the kit's cards stop within 250 us, so
-the 18 stand-in runs of 10 to 15 minutes each set the CI time. On a machine
-with 2 cores they would take about 2 hours, about the whole time CI allows.
-
-A ``signoff run`` in the work tree, with the records of ``make sweep``, ``make
-cable`` and ``make dcstart`` beside it and up to 13 runs on the 8 cores, took
-2,586 s in its spec group, and its runs 12 to 17 minutes each.
+``.ci/run`` was run in a fresh clone of the commit that drew the core, with
+nothing beside it and an empty HOME, on 8 cores. It took 2,581 s of wall
+time, 2,532 s of it in the spec group of ``signoff run
+signoff/athbridge.toml`` and under a minute in ``signoff run
+signoff/core.toml``. It ended SIGNOFF OPEN for athbridge, with the five
+'tool:' rows and the two model rows open and every other row met, and
+SIGNOFF PASS for the core. The 17 runs on the kit's cards stop within 262 us,
+so the 18 stand-in runs of 11 to 18 minutes each set the CI time, and the
+aim of 30 minutes is missed by 13 minutes. On a machine with 2 cores they
+would take about 2 hours, about the whole time CI allows.

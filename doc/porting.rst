@@ -22,9 +22,12 @@ every interval positive over the whole range.
 Each sampling capacitor Ci is 5 pF of cap_cmim, made of two 2.5 pF halves
 connected anti-parallel so that the odd-order voltage coefficient cancels.
 The kit's cap_cmim model is linear and has no plate parasitics, so the
-schematic carries estimated bottom-plate capacitance (7 aF/um2) and the
-benefit of the pairing cannot be seen in simulation. Cint is 16 pF of
-cap_cmim, also in an anti-parallel pair.
+plate and wiring capacitance comes from the extracted core, and the benefit
+of the pairing cannot be seen in simulation. Cint is 16 pF of cap_cmim, also
+in an anti-parallel pair. X carries a ballast of 2.5 pF of cap_cmim to VSS,
+which sets C_X near 23 pF. With X's wiring alone the share of S1's channel
+charge left on X differs between the phases, and the M3 error of the
+schematic without wiring loads reached 500 ppm FS at tt.
 
 3. kT/C
 =======

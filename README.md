@@ -29,29 +29,37 @@ bridge imbalance.
 ## 2. Results
 
 The table gives every row of the specification and of the project's own
-configuration, with the figure, the cards it was simulated on and the run
-that made it. Every figure comes from the schematic, since no block is drawn
-yet. "Kit" marks the kit's model cards, "stand-in" the derived HV cards of
-section 3. Unmet rows are listed in signoff/pending with their reasons.
+configurations, with the figure, where it comes from and the run that made
+it. Every figure is from the CI run of `.ci/run` on the commit that drew the
+core, which ran `signoff run` whole on signoff/athbridge.toml and
+signoff/core.toml. The core (divider, tap matrix, sampling capacitors, their
+switches and the integrator) is drawn, and the whole-circuit runs simulate
+its extracted netlist with the other blocks as schematics. The block benches
+simulate schematics. "Kit" marks the kit's model cards, "stand-in" the
+derived HV cards of section 3. Unmet rows are listed in signoff/pending with
+their reasons.
 
-| row | limit | figure | cards | run that made it |
+| row | limit | figure | netlist, cards | run that made it |
 |---|---|---|---|---|
-| integrator_pm: phase margin, worst of S2 closed and open | >= 55 deg | 79.8 deg (ff_hot), 80.0 (tt), 80.0 (ss_cold) | kit | `signoff run signoff/athbridge.toml`, bench integrator |
-| noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.09 uV rms (kT/C 0.47, OTA and VCM 0.99), an estimate from .noise | kit | same run, bench noise |
-| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 123.4 us (-2 %) and 43.9 us (+2 %) | kit | same run, bench conversion; pending, 'tool:' |
-| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 107 us and 227 us at ss_cold and ff_hot | kit | same run; pending, 'tool:' |
-| reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | kit | same run; pending, 'tool:' |
-| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 250 us | kit | same run; pending, 'tool:' |
-| power: supply power at typical | <= 1.8 mW | not measured: stops at 43.9 us | kit | same run, bench power; pending, 'tool:' |
-| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 14.4 ppm FS (-2 %), 3.2 (+2 %) | stand-in | same run, bench standin_conversion |
-| standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | stand-in | same run |
-| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 90.2 ppm FS (ff_hot, -2 %); ss_cold 29.8 and 15.5, ff_hot 90.2 and 9.5 (-2 %, +2 %) | stand-in | same run |
-| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 238.4 ppm FS (sample 7); the other nine 9.5 to 59.4 | stand-in | same run |
-| standin_power: stand-in for power | <= 1.8 mW | 0.930 mW (VDDA 0.930, VDDD 0.0002) | stand-in | same run, bench standin_power |
-| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 51.1 ppm FS | stand-in | same run, bench standin_startup |
-| standin_x_floor: lowest X | >= -0.1 V | -0.027 V (ff_hot, -2 %) | stand-in | same run, bench standin_conversion |
-| standin_vg_floor: lowest VG | >= 0.1 V | 0.197 V (ss_cold) | stand-in | same run |
-| shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | kit | same run, bench level_shifter |
+| integrator_pm: phase margin, worse of S2 closed and open | >= 55 deg | 78.7 deg (tt), 78.8 (ss_cold), 78.4 (ff_hot) | schematic with extracted wiring loads, kit | `signoff run signoff/athbridge.toml`, bench integrator |
+| core_integrator_pm: the same on the drawn core | >= 55 deg | 75.7 deg (tt), 76.0 (ss_cold), 75.1 (ff_hot) | extracted core, kit | `signoff run signoff/core.toml`, bench core_loop |
+| core DRC and LVS | 0 errors, match | 0 errors; 117 devices and 42 ports match; 74,616 um2, 1,987 fF of wiring | layout | same run |
+| core_shielding: X or VG to a bus or another control line | <= 10 aF | 2.9 aF (VG to S1); 0 to every bus and control line but S1 and S2 | extracted core | same run, bench core_coupling |
+| noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
+| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 40.6 us (-2 %) and 46.1 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
+| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 61.6 us and 261.4 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
+| reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
+| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 148.5 us | extracted core, kit | same run; pending, 'tool:' |
+| power: supply power at typical | <= 1.8 mW | not measured: stops at 46.1 us | extracted core, kit | same run, bench power; pending, 'tool:' |
+| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 7.0 ppm FS (-2 %), 3.6 (+2 %) | extracted core, stand-in | same run, bench standin_conversion |
+| standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
+| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 111.8 ppm FS (ff_hot, -2 %); ss_cold 10.0 and 4.4, ff_hot 111.8 and 7.2 (-2 %, +2 %) | extracted core, stand-in | same run |
+| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 50.8 ppm FS (sample 7); the other nine 0.2 to 32.3 | extracted core, stand-in | same run |
+| standin_power: stand-in for power | <= 1.8 mW | 0.930 mW (VDDA 0.930, VDDD 0.0002) | extracted core, stand-in | same run, bench standin_power |
+| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 14.3 ppm FS | extracted core, stand-in | same run, bench standin_startup |
+| standin_x_floor: lowest X | >= -0.1 V | -0.028 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
+| standin_vg_floor: lowest VG | >= 0.1 V | 0.134 V (ss_cold) | extracted core, stand-in | same run |
+| shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
 | model_m3_error: full conversion on the model | <= 200 ppm FS | not built: the model is not written yet | none | pending |
 | model_agreement: model against transistors | <= 300 ppm FS | not built, as model_m3_error | none | pending |
 | sequencer_bench: testbench failures | 0 | 0 of 9 cases | RTL | same run, `bash tests/sequencer_bench.sh` (Icarus) |
@@ -60,15 +68,19 @@ section 3. Unmet rows are listed in signoff/pending with their reasons.
 | sequencer_hold_slack: fast cell corner, 5 % derate | >= 0 ns | 0.102 ns | routed netlist | same run |
 | sequencer_route: routing violations | 0 | 0 | routed netlist | same run |
 
+The planted faults were caught in the same run: gate_driven_shifter (the
+level shifter's pull-downs driven at the gate) by row shifter_rails, and
+merged_input_well (one NWell over the OTA's whole PMOS row) by the core's LVS.
+
 The stretch rows (model error, conversion time) wait for the model. On the
-stand-in at tt, `make sweep` gave 14.4, 55.5, 23.2, 69.6 and 3.2 ppm FS at
-imbalances of -2, -1, 0, +1 and +2 %, so the largest error over the range
-is 69.6 ppm FS, at +1 %.
+stand-in at tt with the extracted core, `make sweep` gave 7.0, 11.0, 6.4, 66.7
+and 3.6 ppm FS at imbalances of -2, -1, 0, +1 and +2 %, so the largest error
+over the range is 66.7 ppm FS, at +1 %.
 
 The sequencer bench drives the RTL with a behavioural integrator and
 comparator written in the testbench itself, not yet with the real-number
-model. Block figures that no row holds are in doc/blocks.rst, and the CPU
-time and accuracy of the long runs in doc/performance.rst.
+model. Block figures that no row holds are in athbridge block data, and the CPU
+time and accuracy of the long runs in athbridge performance.
 
 ## 3. Whole-circuit runs and their stand-in
 
@@ -99,13 +111,13 @@ The derived cards change the block benches very little. At tt the
 integrator's phase margin moves by 0.05 degrees, the level shifter's delays by
 1 ps and the noise estimate by 0.4 %, while the comparator's delay is 1.85 ns
 shorter and its spread over four trips falls from 1.8 ns to 1 ps
-(doc/performance.rst, section 4). A stand-in figure is not a sign-off of the
+(athbridge performance, section 4). A stand-in figure is not a sign-off of the
 locked row it stands in for. Only SIGNOFF PASS is signed off.
 
 Each phase boundary of the conversion is read from the integrator ramp just
 before the trip that moves OUT, because the simulator can step across the
 comparator's flip by up to the step limit. The figure read from OUT itself
-is printed as m3_out_error_ppm (doc/performance.rst, section 3).
+is printed as m3_out_error_ppm (athbridge performance, section 3).
 
 ## 4. Use
 
@@ -113,7 +125,7 @@ The test command and the records outside CI are make targets:
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds the sequencer library and the derived cards, runs the Tcl and RTL tests, then `signoff run signoff/athbridge.toml` whole |
+| `make check` | the test command: builds the sequencer library, the derived cards and the drawn core, runs the Tcl and RTL tests, then `signoff run` whole on signoff/athbridge.toml and signoff/core.toml |
 | `make conversion` | the reduced conversion on the kit's cards at typical, imbalance -2 % and +2 %; it stops as section 3 says |
 | `make standin` | the same conversion on the derived cards, printing Tph1, Tph2, Tph3, M3 and its error |
 | `make sweep` | the stand-in at typical at five imbalances from -2 % to +2 % |
@@ -121,6 +133,9 @@ The test command and the records outside CI are make targets:
 | `make reltol` | the stand-in at typical, +2 %, with reltol 1e-4 |
 | `make dcstart` | the stand-in started from the DC operating point |
 | `make fairness` | the block benches at typical on the kit's and on the derived cards |
+| `make layout` | the drawn core, build/layout/core.gds, from layout/core.py |
+| `make crossings` | each block's shortest bench at the four corner crossings of benches/crossings.toml |
+| `make plots` | the datasheet charts in doc/plots, from the tables of the last `make signoff` |
 
 `make check` is also what CI runs, through `.ci/run`. Each record leaves its
 figures in build/records/NAME/spec/values.csv.
@@ -131,26 +146,32 @@ The project needs the `signoff` command, which is installed on the machine and
 is not part of this repository. It judges every row of the locked limits in
 signoff/athbridge.limits.toml over the corners, with the project's own rows
 in signoff/athbridge.toml, runs the benches and prints a verdict as its last
-line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item
-that failed is listed in signoff/pending with a reason, so CI passes but
-nothing is signed off.
+line. The drawn core has a configuration of its own, signoff/core.toml, of
+kind analog, which holds the locked limits of signoff/core.limits.toml, runs
+DRC, LVS and extraction on the core and simulates its extracted netlist. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
+listed in signoff/pending with a reason, so CI passes but nothing is signed
+off.
 
 ## 6. Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, with core.sp and top.sp |
+| layout/ | the KLayout script of the drawn core and its snapshot script |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and their post scripts |
-| tcl/ | measurement procedures (OUT decoding) and the derivation of the stand-in cards |
+| tcl/ | measurement procedures (OUT decoding, netlist reading, charts) and the derivation of the stand-in cards |
 | tests/ | tcltest cases, the sequencer testbench and their inputs in tests/cases/ |
 | flow/ | the stock OpenROAD flow of the sequencer |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failures and performance records |
+| signoff/ | the sign-off configurations of the whole IP and of the drawn core, the locked limits and the pending list |
+| doc/ | design review, failures, performance, layout and crossing records, with the charts in doc/plots |
 
 ## 7. Tools
 
 ngspice 45 with d_cosim and Verilator (`ngspice vlnggen`), Icarus Verilog,
-Yosys with read_slang, OpenROAD-flow-scripts, tclsh with tcltest, and the
-IHP SG13G2 PDK under PDK_ROOT. `.ci/run` installs from Debian what the
+Yosys with read_slang, OpenROAD-flow-scripts, tclsh with tcltest, KLayout
+with the kit's PCells, Magic and Netgen (which `signoff` runs for DRC, LVS and
+extraction), ImageMagick for the charts, and the IHP SG13G2 PDK under
+PDK_ROOT. `.ci/run` installs from Debian what the
 machine lacks.
