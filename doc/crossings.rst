@@ -112,7 +112,7 @@ Every block works at every crossing and meets its row.
 The stand-in conversion (derived HV cards, the extracted core, imbalance
 -2 % and +2 %) is the shortest bench of the divider, the tap matrix, the
 sampling capacitors and their switches. The table gives its figures at each
-crossing.
+crossing, at the decks' reltol of 1e-3 unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -124,36 +124,46 @@ crossing.
      - slow_mos_fast_passives
      - fast_mos_slow_passives
    * - M3 error, -2 % (<= 500 ppm FS)
-     - stopped at 815.4 us
+     - 2.8 at reltol 1e-4; stopped at 815.4 us at 1e-3
      - 8.9
      - 22.8
-     - stopped at 80.9 us
+     - 3.7 at reltol 1e-4; stopped at 80.9 us at 1e-3
    * - M3 error, +2 % (<= 500 ppm FS)
      - 3.8
      - 18.2
      - 26.2
-     - stopped at 53.4 us
+     - 3.1 at reltol 1e-4; stopped at 53.4 us at 1e-3
    * - frame errors (0)
-     - 0
      - 0, 0
      - 0, 0
-     - none decoded
+     - 0, 0
+     - 0, 0
    * - lowest X (>= -0.1 V)
-     - -0.018
+     - -0.019
      - -0.022
      - -0.022
-     - none measured
+     - -0.024
    * - lowest VG (>= 0.1 V)
      - 0.137
      - 0.146
      - 0.150
-     - none measured
+     - 0.150
 
-Three of the eight runs stopped with 'timestep too small' before the frame
-ended, each with the step falling to 6.25e-20 s at a node inside one of the
-kit's sg13g2_buf_1 cells that drive the level shifters. The stop is the
-simulator's runaway Newton iterate described in Tool and kit notes,
-section 5, which the derived cards make rare but not impossible (athbridge
-failures, section 3.8). These crossings are listed in signoff/pending with a reason
-that starts with 'tool:'. Every run that completed meets every row, with the
-largest M3 error 26.2 ppm FS.
+Three of the eight runs at reltol 1e-3 stopped with 'timestep too small'
+before the frame ended, each with the step falling to 6.25e-20 s at a node
+inside one of the kit's sg13g2_buf_1 cells that drive the level shifters.
+The stop is the simulator's runaway Newton iterate of the Tool and kit
+notes, section 5, which the derived cards make rare but not impossible
+(athbridge failures, section 3.8). The three runs were made again with
+reltol 1e-4 (``-D standin_extra="-option reltol=1e-4"``) and completed. A
+changed setting only moves such a stop, so this is a record of the circuit
+at those crossings and not a remedy for the simulator. Every run that
+completed meets every row, and the largest M3 error is 26.2 ppm FS.
+
+4. Runs
+=======
+
+The block benches were run with ``signoff sim benches/crossings.toml BENCH
+--corner CROSSING --samples 0``, the conversions with ``--at
+imbalance=-0.02,0.02`` as in ``make crossings``, on the tree whose CI run is
+given in athbridge performance, section 6.

@@ -177,9 +177,8 @@ the second reading of the plan, in the same form.
 
 The table gives, for each finding, what was run and what it showed. "CI"
 marks the CI run of ``.ci/run`` on the commit that drew the core, in which
-the whole-circuit runs simulate the extracted core. The records of ``make
-cable`` and ``make dcstart`` were made on the schematic before the core was
-drawn. "Stand-in" marks a run on the derived HV cards, "kit" one on the
+the whole-circuit runs simulate the extracted core, and the records of ``make
+cable`` and ``make dcstart`` were made on the same tree. "Stand-in" marks a run on the derived HV cards, "kit" one on the
 kit's cards.
 
 .. list-table::
@@ -191,12 +190,12 @@ kit's cards.
      - result
    * - 1
      - stand-in conversion at every corner, both ends, cable 100 pF (CI);
-       ``make cable``, tt with 10 pF (schematic)
+       ``make cable``, tt with 10 pF
      - INP residual at S1 opening and INN residual at S2 opening within
        0.16 uV at every corner (CI, stand-in, extracted core). With 10 pF of
-       cable (``make cable``) the M3 error was 3.1 ppm FS at -2 % and
-       19.5 ppm FS at +2 %, against 14.4 and 3.2 ppm FS with 100 pF, a
-       difference of 11 and 16 ppm FS.
+       cable (``make cable``, extracted core) the M3 error was 8.6 ppm FS at
+       -2 % and 17.6 ppm FS at +2 %, against 7.0 and 3.6 ppm FS with 100 pF,
+       a difference of 1.6 and 14.0 ppm FS.
    * - 2
      - lowest X and VG in the stand-in runs (CI)
      - lowest X -0.028 V (ff_hot) and lowest VG 0.134 V (ss_cold). The
@@ -215,12 +214,11 @@ kit's cards.
        ff_hot and 16.9 to 18.1 at ss_cold, with gear, so the budget of 10
        minutes is not met. CI took 2,581 s on 8 cores.
    * - 5
-     - tests/sequencer_tb.sv, nine cases (CI); ``make dcstart`` (schematic)
-     - all nine pass. From the DC operating point (stand-in, tt, +2 %) VG
-       starts at VDDA and Vint at 0 V, and the first dump kicks Vint to
-       -0.85 V. Vint passes VTH 43 us after the start, and the signal,
-       reference and offset phases that follow decode with no frame error
-       and 1.4 ppm FS.
+     - tests/sequencer_tb.sv, nine cases (CI); ``make dcstart``
+     - all nine pass. From the DC operating point (stand-in, tt, +2 %,
+       extracted core) the first dump kicks Vint to -0.91 V, and the signal,
+       reference and offset phases that follow the recovery decode with no
+       frame error and 24.1 ppm FS.
    * - 7
      - tests/sequencer_tb.sv, FAST toggled at each phase boundary (CI)
      - passes

@@ -22,9 +22,9 @@ The Ci row runs along the top. Below it, from left to right, are the switch
 strip (divider, tap matrix and Ci switches on one channel of Metal2 tracks),
 S1 and S2 under the centre of the row, the two halves of Cint, and the OTA
 with Cc beneath it. The supplies run in two Metal4 trunks along the bottom
-edge, VDDA below VSS. Every port is labelled in the top cell, the control
-lines and the bridge nodes on Metal3 at the bottom edge, VG and VINT on
-TopMetal1.
+edge, VDDA below VSS, and are labelled there. The control lines, the bridge
+nodes, VCM and IB_OTA are labelled on Metal3 at the bottom edge, and VG and
+VINT on TopMetal1 inside the core.
 
 2. Matching and shielding
 =========================
@@ -65,7 +65,8 @@ The layout choices that the conversion depends on are listed below.
 =========
 
 The drawn core has a configuration of its own, signoff/core.toml, of kind
-analog. Its figures come from the extracted layout.
+analog. The table gives its checks in the CI run of the commit that drew the
+core. Every figure comes from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ analog. Its figures come from the extracted layout.
      - run
    * - DRC, the kit's KLayout deck
      - 0 errors
-     - ``signoff run signoff/core.toml``
+     - ``signoff run signoff/core.toml`` in the CI run
    * - LVS against spice/core.sp
      - 117 devices and 42 ports match
      - same run
