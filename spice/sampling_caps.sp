@@ -16,7 +16,7 @@ xc4a  L4  X   cap_cmim w=40.8u l=40.8u
 xc4b  X   L4  cap_cmim w=40.8u l=40.8u
 
 * ballast from X to VSS, two halves at the ends of the array
-* It brings C_X to the planned 23 pF. With X's wiring alone (0.14 pF) the
+* It brings C_X to the planned 23 pF. With X's wiring alone (about 0.2 pF) the
 * share of S1's channel charge left on X differs from phase to phase.
 xcxa  X   VSS cap_cmim w=28.9u l=28.9u                    ; 1.25 pF
 xcxb  X   VSS cap_cmim w=28.9u l=28.9u                    ; 1.25 pF
