@@ -14,7 +14,7 @@ corners against each other beyond the three corners of the sign-off. They
 are defined in benches/crossings.toml, which includes the project's
 configuration, and ``make crossings`` runs each block's shortest bench there,
 one corner a call. They are run outside CI, and each run leaves its figures
-in build/records/crossings.
+in build/records/crossings. The table gives the four crossings.
 
 .. list-table::
    :header-rows: 1

@@ -210,9 +210,9 @@ kit's cards.
        3.6 ppm FS at tt, and 111.8 ppm FS at worst (ff_hot, -2 %).
    * - 4
      - CPU figures of the stand-in (CI), in athbridge performance
-     - 11.6 to 12.9 minutes a conversion on one core at tt, 11.7 to 12.3 at
-       ff_hot and 16.9 to 18.1 at ss_cold, with gear, so the budget of 10
-       minutes is not met. CI took 2,581 s on 8 cores.
+     - 12.0 to 12.7 minutes a conversion on one core at tt, 12.1 to 12.7 at
+       ff_hot and 16.8 to 17.6 at ss_cold, with gear, so the budget of 10
+       minutes is not met. CI took 2,432 s on 8 cores.
    * - 5
      - tests/sequencer_tb.sv, nine cases (CI); ``make dcstart``
      - all nine pass. From the DC operating point (stand-in, tt, +2 %,

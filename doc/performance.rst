@@ -38,44 +38,44 @@ section 6, from ngspice's ``rusage all``, with no more runs than cores.
      - 59,926
      - 19,970
      - 401,981
-     - 775
+     - 764
    * - tt, +2 %
      - 57,347
      - 18,838
      - 376,111
-     - 694
+     - 718
    * - ss_cold, -2 %
      - 59,478
      - 19,604
      - 441,690
-     - 1,084
+     - 1,054
    * - ss_cold, +2 %
      - 56,788
      - 18,329
      - 415,258
-     - 1,012
+     - 1,006
    * - ff_hot, -2 %
      - 59,593
      - 18,967
      - 389,126
-     - 739
+     - 759
    * - ff_hot, +2 %
      - 57,417
      - 17,882
      - 370,769
-     - 703
+     - 726
    * - tt, +2 %, ten mismatch samples
      - 56,647 to 59,102
      - 18,766 to 20,106
      - 368,176 to 404,180
-     - 706 to 812
+     - 651 to 774
 
 Each run needs about 5 iterations a timepoint, counting the rejected ones,
 and an iteration costs about 1.9 ms, or 4.0 us a MOS device. The power run
-took 664 s and the start-up run 885 s.
+took 604 s and the start-up run 798 s.
 
-The budget of 10 minutes a conversion on one core is not met: tt takes 11.6
-to 12.9 minutes, ff_hot 11.7 to 12.3 and ss_cold 16.9 to 18.1. The schematic
+The budget of 10 minutes a conversion on one core is not met: tt takes 12.0
+to 12.7 minutes, ff_hot 12.1 to 12.7 and ss_cold 16.8 to 17.6. The schematic
 core took 10.3 to 10.9 minutes at tt, so the extracted wiring adds about
 15 %. Trapezoidal
 integration at a 20 ns step limit took two thirds of gear's time, but
@@ -408,12 +408,13 @@ hundreds of microseconds (Tool and kit notes, section 5).
 =====
 
 ``.ci/run`` was run in a fresh clone of the commit that drew the core, with
-nothing beside it and an empty HOME, on 8 cores. It took 2,581 s of wall
-time, 2,532 s of it in the spec group of ``signoff run
-signoff/athbridge.toml`` and under a minute in ``signoff run
-signoff/core.toml``. It ended SIGNOFF OPEN for athbridge, with the five
-'tool:' rows and the two model rows open and every other row met, and
-SIGNOFF PASS for the core. The 17 runs on the kit's cards stop within 262 us,
-so the 18 stand-in runs of 11 to 18 minutes each set the CI time, and the
-aim of 30 minutes is missed by 13 minutes. On a machine with 2 cores they
-would take about 2 hours, about the whole time CI allows.
+nothing beside it and an empty HOME, on 8 cores. It took 2,432 s of wall time,
+2,385 s of it in the spec group of ``signoff run signoff/athbridge.toml`` and
+under a minute in ``signoff run signoff/core.toml``. It ended SIGNOFF OPEN for
+athbridge, with the five 'tool:' rows and the two model rows open and every
+other row met, and SIGNOFF PASS for the core. The 17 runs on the kit's cards
+stop within 262 us, so the 18 stand-in runs of 11 to 18 minutes each set the
+CI time, and the aim of 30 minutes is missed by 11 minutes. An earlier run of
+the same netlists, one comment line older, took 2,581 s and gave the same
+figures. On a machine with 2 cores they would take about 2 hours, about the
+whole time CI allows.
