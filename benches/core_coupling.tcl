@@ -40,17 +40,24 @@ set own {X {S1 S2} VG {S2}}
 # Capacitance in aF
 # ---------------------------------------------------------------------------
 
-set worst 0.0
 foreach net {X VG} {
-    set caps [netlist::capacitance $text $net]
-    if {![dict size $caps]} {
+    set caps($net) [netlist::capacitance $text $net]
+    if {![dict size $caps($net)]} {
         fail "no capacitor on $net: the netlist holds no parasitics"
     }
+}
+
+proc attofarads {caps other} {
+    if {![dict exists $caps $other]} {
+        return 0.0
+    }
+    return [expr {[dict get $caps $other] * 1e18}]
+}
+
+set worst 0.0
+foreach net {X VG} {
     foreach line $lines {
-        set value 0.0
-        if {[dict exists $caps $line]} {
-            set value [expr {[dict get $caps $line] * 1e18}]
-        }
+        set value [attofarads $caps($net) $line]
         puts [format "%s_%s_af = %.1f" [string tolower $net] [string tolower $line] $value]
         if {[lsearch -exact [dict get $own $net] $line] < 0 && $value > $worst} {
             set worst $value
@@ -60,11 +67,6 @@ foreach net {X VG} {
 puts [format "shielded_worst_af = %.1f" $worst]
 
 # Ci left plates against X, which the rotation of the pairs cancels
-set caps [netlist::capacitance $text X]
 for {set unit 1} {$unit <= 4} {incr unit} {
-    set value 0.0
-    if {[dict exists $caps L$unit]} {
-        set value [expr {[dict get $caps L$unit] * 1e18}]
-    }
-    puts [format "x_l%d_af = %.1f" $unit $value]
+    puts [format "x_l%d_af = %.1f" $unit [attofarads $caps(X) L$unit]]
 }

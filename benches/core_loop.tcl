@@ -41,9 +41,9 @@ set deck [list [lindex $body 0] [textfile::read $env(SIGNOFF_HEADER)] ".include 
 lappend deck [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
 textfile::write [file join $folder run.sp] [join $deck \n]
 
-if {[catch {ngrun::run $folder $env(PDK_ROOT)} message]} {
-    fail $message
+if {[catch {ngrun::run $folder $env(PDK_ROOT)} log]} {
+    fail $log
 }
-if {![regexp -line {^pm_deg = \S+$} [textfile::read [file join $folder run.log]]]} {
+if {![regexp -line {^pm_deg = \S+$} $log]} {
     fail "no pm_deg in run.log"
 }
