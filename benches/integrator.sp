@@ -79,7 +79,11 @@ vs1     vdda     s1       {vdd}
 * S2 closed
 op
 let ota_ua = i(vota)*1e6
+let iint_ua = abs(i(vshift))*1e6
+let vth_v = v(vth)
 echo "ota_current_ua = $&ota_ua"
+echo "iint_ua = $&iint_ua"
+echo "vth_v = $&vth_v"
 ac dec 40 1 1g
 let t    = -v(vg)/v(inn)
 let tdb  = db(t)

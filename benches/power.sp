@@ -23,9 +23,9 @@ meas tran vdda_v avg v(vdda) from=20u to=$&tend
 meas tran vddd_v avg v(vddd) from=20u to=$&tend
 let vdda_mw = -vdda_avg*vdda_v*1e3
 let vddd_mw = -vddd_avg*vddd_v*1e3
-let total = vdda_mw + vddd_mw
+let analog_mw = vdda_mw + vddd_mw
 echo "vdda_mw = $&vdda_mw"
 echo "vddd_mw = $&vddd_mw"
-echo "total_mw = $&total"
+echo "analog_mw = $&analog_mw"
 .endc
 .end

@@ -2,7 +2,7 @@
 # standin.tcl  whole-circuit decks on the derived HV cards
 # ---------------------------------------------------------------------------
 #   tclsh benches/standin.tcl DECK ?-param NAME=VALUE ...? ?-option NAME=VALUE ...?
-#                             ?-post SCRIPT ARGS?
+#                             ?-kit? ?-post SCRIPT ARGS?
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,13 +25,14 @@ proc require_env {name} {
 # Arguments
 # ---------------------------------------------------------------------------
 
-set usage "usage: tclsh benches/standin.tcl DECK ?-param NAME=VALUE ...? ?-option NAME=VALUE ...? ?-post SCRIPT ARGS?"
+set usage "usage: tclsh benches/standin.tcl DECK ?-param NAME=VALUE ...? ?-option NAME=VALUE ...? ?-kit? ?-post SCRIPT ARGS?"
 if {[llength $argv] < 1} {
     fail $usage
 }
 set deck_name [lindex $argv 0]
 set overrides {}
 set post {}
+set kit 0
 set rest [lrange $argv 1 end]
 while {[llength $rest]} {
     set rest [lassign $rest option]
@@ -42,6 +43,9 @@ while {[llength $rest]} {
                 fail "$option needs NAME=VALUE, not '$setting'"
             }
             lappend overrides ".[string range $option 1 end] $setting"
+        }
+        -kit {
+            set kit 1
         }
         -post {
             set post $rest
@@ -64,7 +68,8 @@ if {![file readable $cards]} {
 # Header
 # ---------------------------------------------------------------------------
 
-# Exactly one HV MOS library line is swapped. Every other model, the
+# Exactly one HV MOS library line is swapped, unless -kit keeps the kit's
+# cards for a run that is compared with the stand-in. Every other model, the
 # corner, the seed and the options stay as signoff wrote them.
 set lines {}
 set swapped 0
@@ -74,7 +79,9 @@ foreach line [split [textfile::read $header] \n] {
         lappend header_parameters $line
     }
     if {[regexp -nocase {^\s*\.lib\s+\S*/cornerMOShv\.lib\s+(\S+)\s*$} $line -> section]} {
-        set line ".lib $cards $section"
+        if {!$kit} {
+            set line ".lib $cards $section"
+        }
         incr swapped
     }
     lappend lines $line
@@ -88,32 +95,12 @@ set header_text [join $lines \n]
 # Deck
 # ---------------------------------------------------------------------------
 
-# Project includes are written out in full, as signoff does for its own
-# decks, so the run depends on no search path.
-proc expand {path} {
-    set result {}
-    foreach line [split [textfile::read $path] \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
-            set beside [file join [file dirname $path] $name]
-            set inside [file join $::root $name]
-            if {[file readable $beside]} {
-                lappend result [expand $beside]
-                continue
-            }
-            if {[file readable $inside]} {
-                lappend result [expand $inside]
-                continue
-            }
-            fail "$path: cannot find include $name"
-        }
-        lappend result $line
-    }
-    return [join $result \n]
-}
-
 set source [file join $root benches $deck_name.sp]
-set body [split [expand $source] \n]
-set title "[lindex $body 0], stand-in on derived HV cards"
+if {[catch {ngrun::expand $source $root} text]} {
+    fail $text
+}
+set body [split $text \n]
+set title "[lindex $body 0], [expr {$kit ? {on the kit's HV cards} : {stand-in on derived HV cards}}]"
 set body [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
 
 # CPU, timepoints and iterations of every run go into its log

@@ -9,6 +9,30 @@ namespace eval ngrun {
     variable osdi {psp103 psp103_nqs r3_cmc mosvar}
 }
 
+# A deck with its project includes written out in full, as signoff does for
+# its own decks, so the run depends on no search path. An include is looked
+# for beside the including file, then under the project root.
+proc ngrun::expand {path root} {
+    set result {}
+    foreach line [split [textfile::read $path] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> name]} {
+            set beside [file join [file dirname $path] $name]
+            set inside [file join $root $name]
+            if {[file readable $beside]} {
+                lappend result [expand $beside $root]
+                continue
+            }
+            if {[file readable $inside]} {
+                lappend result [expand $inside $root]
+                continue
+            }
+            error "$path: cannot find include $name"
+        }
+        lappend result $line
+    }
+    return [join $result \n]
+}
+
 # Runs FOLDER/run.sp, prints every "name = number" line of the log and
 # returns the log. A stop, an error line or a non-zero exit raises an error.
 proc ngrun::run {folder pdk_root} {

@@ -7,6 +7,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl plot.tcl]
+source [file join $root tcl frontend.tcl]
 
 proc fail {message} {
     puts stderr "plots: $message"
@@ -64,3 +65,39 @@ set chart [plot::chart "Integrator phase margin, worse of S2 closed and open\nsi
     deg $corners [list "integrator bench, schematic" $schematic "core_loop bench, extracted core" $extracted] 55 [plot::font]]
 plot::render $chart [file join $output phase_margin.png]
 puts "phase margin: schematic $schematic, extracted $extracted"
+
+# ---------------------------------------------------------------------------
+# Model: M3 error and phase times over the range
+# ---------------------------------------------------------------------------
+
+proc model_points {tables corner} {
+    set path [file join $tables athbridge spec model $corner command.log]
+    if {![file readable $path]} {
+        fail "no $path: run make signoff first"
+    }
+    if {[catch {frontend::points [textfile::read $path]} points]} {
+        fail "$path: $points"
+    }
+    return $points
+}
+
+set series {}
+foreach corner $corners {
+    set points [model_points $tables $corner]
+    set labels [lmap point $points {format %+.1f%% [expr {[dict get $point imbalance] * 100}]}]
+    lappend series $corner [lmap point $points {expr {abs([dict get $point error_ppm])}}]
+}
+set chart [plot::chart "M3 error of the full conversion on the model, 1024 intervals a phase\nmodel bench of signoff run signoff/athbridge.toml, block parameters at each corner" \
+    "ppm FS" $labels $series 200 [plot::font]]
+plot::render $chart [file join $output m3_error.png]
+puts "model M3 error: $series"
+
+set points [model_points $tables tt]
+set series {}
+foreach {name label} {tph1_ms "Tph1, signal" tph2_ms "Tph2, reference" tph3_ms "Tph3, offset"} {
+    lappend series $label [lmap point $points {dict get $point $name}]
+}
+set chart [plot::chart "Phase times of the full conversion on the model at tt\nmodel bench of signoff run signoff/athbridge.toml" \
+    ms $labels $series {} [plot::font]]
+plot::render $chart [file join $output phase_times.png]
+puts "model phase times at tt: $series"

@@ -10,14 +10,10 @@ module sequencer_tb;
   // Constants
   // ---------------------------------------------------------------------------
 
-  localparam real PERIOD  = 250.0;      // ns
-  localparam real SLOPE   = 8.125e-5;   // V/ns, Iint 1.3 uA on Cint 16 pF
-  localparam real VTH     = 1.2;        // V
-  localparam real VLOW    = 0.2;        // V, lower rail of the integrator
-  localparam real DELAY   = 100.0;      // ns, comparator
-  localparam real PACKET  = 0.6537;     // V, offset packet (8.05 us)
-  localparam real PER_CAP = 0.0821;     // V, each selected Ci (1.01 us)
-  localparam real QUIET   = 500_000.0;  // ns without an interval that counts as a deadlock
+  localparam real PERIOD    = 250.0;      // ns
+  localparam real QUIET     = 500_000.0;  // ns without an interval that counts as a deadlock
+  localparam real IMBALANCE = 0.02;       // of the front-end parameter file
+  localparam real TOLERANCE = 2.56e-4;    // M3, 200 ppm of full scale
 
   localparam int  OFFSET    = 3;
   localparam int  SIGNAL    = 1;
@@ -33,7 +29,8 @@ module sequencer_tb;
   logic rst_n;
   logic en    = 1'b1;
   logic fast  = 1'b1;
-  logic cmp_ideal = 1'b0, cmp_model = 1'b0, mask = 1'b0, spike = 1'b0;
+  logic mask = 1'b0, spike = 1'b0;
+  wire  cmp_model;
 
   wire cmp = (cmp_model & ~mask) | spike;
 
@@ -60,41 +57,15 @@ module sequencer_tb;
   always @(posedge clk) edges++;
 
   // ---------------------------------------------------------------------------
-  // Integrator and comparator stand-in
+  // Front end
   // ---------------------------------------------------------------------------
 
-  // Vint is kept as a value at a reference time and the crossing time that
-  // follows from it, so intervals are exact and independent of the clock.
-  real vint_ref = 1.5, t_ref = 0.0, t_cross = 1.0e9;
-
-  function automatic real vint_now();
-    real v;
-    v = vint_ref - SLOPE * ($realtime - t_ref);
-    return (v < VLOW) ? VLOW : v;
-  endfunction
-
-  task automatic integrator_set(real v);
-    vint_ref = v;
-    t_ref    = $realtime;
-    t_cross  = (v > VTH) ? t_ref + (v - VTH) / SLOPE : t_ref;
-  endtask
-
-  always @(posedge dn) integrator_set(vint_now() + PACKET + PER_CAP * $countones(sel));
-
-  // Poll every 50 ns and wake at the crossing itself. The 0.5 ps margin
-  // absorbs the rounding of delays to 1 ps, which would otherwise leave the
-  // loop spinning at zero delay just short of the crossing.
-  always begin
-    cmp_ideal = ($realtime >= t_cross - 0.0005);
-    if (cmp_ideal)
-      @(t_cross);
-    else if (t_cross - $realtime > 50.0)
-      #50.0;
-    else
-      #(t_cross - $realtime);
-  end
-
-  always @(cmp_ideal) cmp_model <= #(DELAY) cmp_ideal;
+  // The real-number model at typical, from +frontend=FILE. The bench taps
+  // its comparator output to add pulses or hold it low.
+  frontend analog (
+    .control (out),
+    .cmp     (cmp_model)
+  );
 
   // ---------------------------------------------------------------------------
   // Reference model
@@ -279,7 +250,7 @@ module sequencer_tb;
     mask  = 1'b0;
     spike = 1'b0;
     repeat (4) @(posedge clk);
-    integrator_set(v0);
+    analog.set_vint(v0);
     #37.0;
     rst_n = 1'b1;
     wait (running);
@@ -323,7 +294,7 @@ module sequencer_tb;
   endtask
 
   function automatic logic ratio_ok(real ratio);
-    return ratio > 4.0 - 1.0e-6 && ratio < 4.0 + 1.0e-6;
+    return ratio > 32.0 * IMBALANCE - TOLERANCE && ratio < 32.0 * IMBALANCE + TOLERANCE;
   endfunction
 
   int    passed = 0, failed = 0;
@@ -332,10 +303,10 @@ module sequencer_tb;
   task automatic report(string detail);
     if (errors == 0) begin
       passed++;
-      $display("PASS  %-42s %s", current, detail);
+      $display("PASS  %-46s %s", current, detail);
     end else begin
       failed++;
-      $display("FAIL  %-42s %s, %0d errors", current, detail, errors);
+      $display("FAIL  %-46s %s, %0d errors", current, detail, errors);
     end
     errors = 0;
   endtask
@@ -346,7 +317,7 @@ module sequencer_tb;
   initial begin
     #(LIMIT);
     failed++;
-    $display("FAIL  %-42s timed out at %0.0f ms, later cases not run", current, LIMIT / 1.0e6);
+    $display("FAIL  %-46s timed out at %0.0f ms, later cases not run", current, LIMIT / 1.0e6);
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -382,13 +353,13 @@ module sequencer_tb;
     #1.0;
     if (out !== 18'b01_0000_0000_0000_0000)
       fail($sformatf("outputs with EN low %b", out));
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     repeat (12) @(posedge clk);
     report("RST_N low, then EN low");
 
     // two fast frames
     current = "fast frames: offset, signal, reference";
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     trips_before = trips;
     run_to(2 * 96);
     settle_on_start();
@@ -404,7 +375,7 @@ module sequencer_tb;
 
     // double pulse at a trip
     current = "cmp double pulse 20 ns apart";
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     run_to(40);
     settle_on_start();
     trips_before = trips;
@@ -424,7 +395,7 @@ module sequencer_tb;
     // A trip pulse of 60 ns, after which the comparator stays low until
     // the dump, or for 10 us when no dump comes.
     current = "cmp single 60 ns pulse";
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     run_to(50);
     settle_on_start();
     trips_before = trips;
@@ -448,7 +419,7 @@ module sequencer_tb;
 
     // spurious pulse in step 9
     current = "cmp spurious 60 ns pulse while sampling";
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     run_to(45);
     settle_on_start();
     #6000.0 spike = 1'b1;
@@ -461,7 +432,7 @@ module sequencer_tb;
 
     // comparator edge while the clear is applied, then CMP high for 20 us
     current = "cmp rising inside the latch clear";
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     run_to(10);
     forced_before = forced;
     @(posedge s);
@@ -476,15 +447,16 @@ module sequencer_tb;
       fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
     report($sformatf("frame 1 ratio %0.7f", ratio));
 
-    // EN low for 40 us from the dump of signal interval 12
-    current = "EN pulse mid-phase with CMP stuck high";
-    reset_and_run(VTH + 0.3);
+    // EN low for 40 us from the dump of signal interval 12. The model holds
+    // Vint while the bias is off, so it is put at the low rail, the worst
+    // place that the integrator can be left in.
+    current = "EN pulse mid-phase, integrator at its low rail";
+    reset_and_run(analog.vth + 0.3);
     run_to(32 + 12);
     @(posedge dut.trip);
     #1000.0 en = 1'b0;
-    #40_000.0;
-    if (!cmp)
-      fail("integrator did not reach its rail");
+    #20_000.0 analog.set_vint(analog.vint_low);
+    #20_000.0;
     en = 1'b1;
     wait (running);
     run_to(2 * 96 + 1);
@@ -497,10 +469,55 @@ module sequencer_tb;
     else
       report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
 
+    // RST_N low for 2 us in signal interval 20
+    current = "RST_N pulse mid-phase";
+    reset_and_run(analog.vth + 0.3);
+    run_to(32 + 20);
+    @(posedge s);
+    #3000.0 rst_n = 1'b0;
+    #2000.0 rst_n = 1'b1;
+    wait (running);
+    run_to(2 * 96 + 1);
+    decode(0, 32, first_misses, ratio);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1 after RST_N: %0d misses, ratio %0.7f", misses, ratio));
+    if (first_misses != 0)
+      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
+    else
+      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+
+    // starts with the integrator at either rail
+    current = "start with the integrator at its low rail";
+    reset_and_run(analog.vint_low);
+    if (!cmp)
+      fail("CMP low with Vint at the low rail");
+    run_to(2 * 96 + 1);
+    decode(0, 32, first_misses, ratio);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
+    if (first_misses != 0)
+      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
+    else
+      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+
+    current = "start with the integrator at its high rail";
+    reset_and_run(analog.vint_high);
+    run_to(2 * 96 + 1);
+    decode(0, 32, first_misses, ratio);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
+    if (first_misses != 0)
+      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
+    else
+      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+
     // FAST toggled 3 us into the first interval of every phase
     current = "FAST toggled at each phase boundary";
     fast = 1'b1;
-    reset_and_run(VTH + 0.3);
+    reset_and_run(analog.vth + 0.3);
     fork
       forever begin
         @(posedge s);

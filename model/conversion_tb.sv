@@ -1,0 +1,75 @@
+`timescale 1ns / 1ps
+
+// ---------------------------------------------------------------------------
+// conversion_tb.sv  sequencer RTL around the front-end model
+// ---------------------------------------------------------------------------
+
+module conversion_tb;
+
+  localparam real PERIOD = 250.0;  // ns, 4 MHz
+
+  logic clk   = 1'b0;
+  logic rst_n = 1'b0;
+  logic en    = 1'b1;
+  logic fast;
+  logic cmp;
+
+  wire [17:0] control;
+
+  sequencer dut (
+    .in  ({clk, rst_n, en, fast, cmp}),
+    .out (control)
+  );
+
+  frontend analog (
+    .control (control),
+    .cmp     (cmp)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // ---------------------------------------------------------------------------
+  // OUT and trips
+  // ---------------------------------------------------------------------------
+
+  // Times in seconds, for the same decoding as the transistor benches.
+  int intervals = 0;
+
+  always @(posedge control[17])
+    $display("rise %.12e", $realtime * 1.0e-9);
+
+  always @(posedge cmp)
+    $display("trip %.12e", $realtime * 1.0e-9);
+
+  always @(posedge control[15])
+    intervals++;
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+
+  // One frame after the reset release and the start of the next, as the
+  // reduced-conversion bench. RST_N is released at 1 us, as in that bench.
+  int n, fast_arg;
+
+  initial begin
+    if (!$value$plusargs("fast=%d", fast_arg))
+      $fatal(1, "conversion_tb: no +fast=0|1");
+    fast = fast_arg[0];
+    n    = fast ? 32 : 1024;
+
+    // a run that stalls is a failure, never a short frame
+    fork
+      begin
+        #1000.0 rst_n = 1'b1;
+        wait (intervals == 3 * n + 2);
+      end
+      #(n * 200.0e3);
+    join_any
+    if (intervals != 3 * n + 2)
+      $fatal(1, "conversion_tb: %0d intervals by %0.1f ms", intervals, $realtime * 1.0e-6);
+    $display("intervals %0d", intervals);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,510 @@
+`timescale 1ns / 1ps
+
+// ---------------------------------------------------------------------------
+// frontend.sv  real-number model of the analog front end
+// ---------------------------------------------------------------------------
+
+module frontend (
+  input  logic [17:0] control,
+  output logic        cmp
+);
+
+  // ---------------------------------------------------------------------------
+  // Corner parameters, SI units
+  // ---------------------------------------------------------------------------
+
+  real vdda, vbridge, imbalance, rarm, rlead, ccable;
+  real rseg, ctap, ron, cbus;
+  real ci [1:4];
+  real cx, cint, vcm, gain, tau, slew, iint;
+  real vth, hyst, trip_delay, release_delay, vint_low, vint_high;
+
+  localparam int COUNT = 27;
+
+  string names [COUNT] = '{
+    "vdda",
+    "vbridge",
+    "imbalance",
+    "rarm",
+    "rlead",
+    "ccable",
+    "rseg",
+    "ctap",
+    "ron",
+    "cbus",
+    "ci1",
+    "ci2",
+    "ci3",
+    "ci4",
+    "cx",
+    "cint",
+    "vcm",
+    "gain",
+    "tau",
+    "slew",
+    "iint",
+    "vth",
+    "hyst",
+    "trip_delay",
+    "release_delay",
+    "vint_low",
+    "vint_high"
+  };
+
+  bit   loaded = 1'b0;
+  event wake;
+
+  // Every name must appear once in the file given by +frontend=FILE, as
+  // "name value" lines. Lines starting with # are comments. A missing,
+  // repeated or unreadable value is fatal.
+  task automatic load(string path);
+    int    file, index;
+    string line, name, rest;
+    real   value;
+    bit    seen [COUNT];
+    real   given [COUNT];
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "frontend: cannot read %s", path);
+
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+        continue;
+      if ($sscanf(line, "%s %f%s", name, value, rest) != 2)
+        $fatal(1, "frontend: %s: unreadable line '%s'", path, line);
+
+      index = -1;
+      foreach (names[k])
+        if (name == names[k])
+          index = k;
+      if (index < 0)
+        $fatal(1, "frontend: %s: unknown parameter %s", path, name);
+      if (seen[index])
+        $fatal(1, "frontend: %s: %s given twice", path, name);
+      seen[index]  = 1'b1;
+      given[index] = value;
+    end
+    $fclose(file);
+
+    index = 0;
+    foreach (seen[k])
+      if (!seen[k])
+        index++;
+    if (index != 0)
+      $fatal(1, "frontend: %s: %0d of %0d parameters missing", path, index, COUNT);
+
+    vdda          = given[0];
+    vbridge       = given[1];
+    imbalance     = given[2];
+    rarm          = given[3];
+    rlead         = given[4];
+    ccable        = given[5];
+    rseg          = given[6];
+    ctap          = given[7];
+    ron           = given[8];
+    cbus          = given[9];
+    ci[1]         = given[10];
+    ci[2]         = given[11];
+    ci[3]         = given[12];
+    ci[4]         = given[13];
+    cx            = given[14];
+    cint          = given[15];
+    vcm           = given[16];
+    gain          = given[17];
+    tau           = given[18];
+    slew          = given[19];
+    iint          = given[20];
+    vth           = given[21];
+    hyst          = given[22];
+    trip_delay    = given[23];
+    release_delay = given[24];
+    vint_low      = given[25];
+    vint_high     = given[26];
+    if (cint <= 0.0 || cx <= 0.0 || iint <= 0.0 || tau <= 0.0 || slew <= 0.0 || gain <= 1.0)
+      $fatal(1, "frontend: %s: a capacitance, current, time or gain is not positive", path);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Source nodes
+  // ---------------------------------------------------------------------------
+
+  // 0 VSS, 1 SENSEP, 2..8 taps T2..T8, 9 SENSEN, 10 INP, 11 INN
+  localparam int NODES = 12;
+  localparam int VSS   = 0;
+  localparam int INP   = 10;
+  localparam int INN   = 11;
+
+  // Each node relaxes to its DC value through its Thevenin resistance, with
+  // its own capacitance and whatever is attached to it.
+  real node_dc [NODES], node_r [NODES], node_c [NODES];
+  real node_v [NODES], node_t [NODES], node_load [NODES];
+
+  task automatic bridge_and_divider();
+    real current, top, bottom, vbs;
+
+    current = vbridge / (rarm + 2.0 * rlead);
+    top     = vbridge - current * rlead;
+    bottom  = current * rlead;
+    vbs     = top - bottom;
+
+    node_dc[VSS] = 0.0;
+    node_r[VSS]  = 0.0;
+    node_c[VSS]  = 0.0;
+
+    // The cable sits outside the tap switches, so their resistance only
+    // adds a fast pole with Ci and is left out on the bridge lines. On the
+    // divider taps it is in series with the only capacitance that matters.
+
+    // sense lines: a lead to the excitation corner and the cable
+    node_dc[1] = top;
+    node_r[1]  = 2.0 * rlead;
+    node_c[1]  = ccable;
+    node_dc[9] = bottom;
+    node_r[9]  = 2.0 * rlead;
+    node_c[9]  = ccable;
+
+    for (int k = 2; k <= 8; k++) begin
+      node_dc[k] = vdda * (9 - k) / 8.0;
+      node_r[k]  = rseg * (k - 1) * (9 - k) / 8.0 + ron;
+      node_c[k]  = ctap;
+    end
+
+    // arm pairs, (1 - x) over (1 + x) from the top
+    node_dc[INP] = bottom + vbs * (1.0 + imbalance) / 2.0;
+    node_r[INP]  = rlead + rarm * (1.0 - imbalance * imbalance) / 2.0;
+    node_c[INP]  = ccable;
+    node_dc[INN] = bottom + vbs * (1.0 - imbalance) / 2.0;
+    node_r[INN]  = node_r[INP];
+    node_c[INN]  = ccable;
+
+    for (int n = 0; n < NODES; n++) begin
+      node_v[n]    = node_dc[n];
+      node_t[n]    = $realtime;
+      node_load[n] = 0.0;
+    end
+  endtask
+
+  // brings a node's state up to now
+  function automatic void advance(int n);
+    real dt;
+
+    dt = ($realtime - node_t[n]) * 1.0e-9;
+    if (n != VSS && dt > 0.0)
+      node_v[n] = node_dc[n] + (node_v[n] - node_dc[n])
+                  * $exp(-dt / (node_r[n] * (node_c[n] + node_load[n])));
+    node_t[n] = $realtime;
+  endfunction
+
+  function automatic real voltage(int n);
+    advance(n);
+    return node_v[n];
+  endfunction
+
+  // charge sharing with a capacitance that arrives at voltage v
+  task automatic attach(int n, real c, real v);
+    advance(n);
+    if (n == VSS)
+      return;
+    node_v[n]    = (node_v[n] * (node_c[n] + node_load[n]) + c * v) / (node_c[n] + node_load[n] + c);
+    node_load[n] = node_load[n] + c;
+  endtask
+
+  task automatic detach(int n, real c);
+    advance(n);
+    if (n != VSS)
+      node_load[n] = node_load[n] - c;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Buses and left plates
+  // ---------------------------------------------------------------------------
+
+  // -1 is a floating bus or plate
+  int  bus_a = -1, bus_b = -1;
+  real bus_a_v = 0.0, bus_b_v = 0.0;
+  int  plate_node [1:4] = '{-1, -1, -1, -1};
+  real plate_v    [1:4] = '{0.0, 0.0, 0.0, 0.0};
+
+  function automatic real plate_voltage(int i);
+    return (plate_node[i] < 0) ? plate_v[i] : voltage(plate_node[i]);
+  endfunction
+
+  task automatic plate_move(int i, int n);
+    if (plate_node[i] == n)
+      return;
+    plate_v[i] = plate_voltage(i);
+    if (plate_node[i] >= 0)
+      detach(plate_node[i], ci[i]);
+    plate_node[i] = n;
+    if (n >= 0)
+      attach(n, ci[i], plate_v[i]);
+  endtask
+
+  task automatic buses_move(logic [8:0] tap);
+    int a, b;
+
+    a = -1;
+    b = -1;
+    if (tap[0]) begin
+      a = INP;
+      b = INN;
+    end
+    for (int j = 1; j <= 8; j++)
+      if (tap[j]) begin
+        a = j;
+        b = j + 1;
+      end
+
+    if (a != bus_a) begin
+      if (bus_a >= 0) begin
+        bus_a_v = voltage(bus_a);
+        detach(bus_a, cbus);
+      end
+      bus_a = a;
+      if (a >= 0)
+        attach(a, cbus, bus_a_v);
+    end
+    if (b != bus_b) begin
+      if (bus_b >= 0) begin
+        bus_b_v = voltage(bus_b);
+        detach(bus_b, cbus);
+      end
+      bus_b = b;
+      if (b >= 0)
+        attach(b, cbus, bus_b_v);
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Integrator
+  // ---------------------------------------------------------------------------
+
+  // Vint is its settled value at t_at, falling at Iint/Cint, less a
+  // settling error that the OTA works off by slewing and then exponentially.
+  real vint_at, t_at, error_at;
+  bit  biased = 1'b1;
+
+  function automatic real ramp_slope();  // V/ns
+    return biased ? iint / cint * 1.0e-9 : 0.0;
+  endfunction
+
+  function automatic real settled(real t);
+    real v;
+
+    v = vint_at - ramp_slope() * (t - t_at);
+    if (v < vint_low)  v = vint_low;
+    if (v > vint_high) v = vint_high;
+    return v;
+  endfunction
+
+  function automatic real settling_error(real t);
+    real dt, knee, size;
+
+    dt   = (t - t_at) * 1.0e-9;
+    size = (error_at < 0.0) ? -error_at : error_at;
+    knee = slew * tau;
+    if (size > knee) begin
+      if (dt < (size - knee) / slew)
+        return error_at * (size - slew * dt) / size;
+      return error_at * knee / size * $exp(-(dt - (size - knee) / slew) / tau);
+    end
+    return error_at * $exp(-dt / tau);
+  endfunction
+
+  function automatic real vint_now();
+    return settled($realtime) - settling_error($realtime);
+  endfunction
+
+  // a charge step on Cint, with the output behind it by the same amount
+  task automatic integrator_step(real charge);
+    real error;
+
+    error    = settling_error($realtime);
+    vint_at  = settled($realtime) + charge / cint;
+    error_at = error + charge / cint;
+    t_at     = $realtime;
+  endtask
+
+  task automatic set_vint(real v);
+    vint_at  = v;
+    error_at = 0.0;
+    t_at     = $realtime;
+    -> wake;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Interval
+  // ---------------------------------------------------------------------------
+
+  real sampled [1:4];
+  real estimate;
+
+  // VG at S2 opening: the OTA's finite gain, and the part of the settling
+  // error that still sits on VG and X
+  function automatic real vg_now();
+    return vcm - (vint_now() - vth) / gain
+               - settling_error($realtime) * cint / (cx + cint);
+  endfunction
+
+  // S1 opens and S2 closes. X takes VG, which costs Cx VCM from Cint.
+  task automatic transfer_start();
+    for (int i = 1; i <= 4; i++)
+      sampled[i] = plate_voltage(i);
+    estimate = cx * vcm;
+    integrator_step(estimate);
+  endtask
+
+  // UP opens and DOWN closes: each plate moves to its lower node. The
+  // integrator is stepped by what the plates will have moved once their
+  // nodes settle, and S2 opening books the rest.
+  task automatic dump(logic [4:1] sel);
+    real charge, upper;
+    int  lower;
+
+    charge = 0.0;
+    for (int i = 1; i <= 4; i++) begin
+      upper = plate_voltage(i);
+      lower = sel[i] ? bus_b : VSS;
+      plate_move(i, -1);
+      plate_move(i, lower);
+      if (lower >= 0)
+        charge = charge + ci[i] * (upper - node_dc[lower]);
+    end
+    estimate = estimate + charge;
+    integrator_step(charge);
+  endtask
+
+  // S2 opens: the packet is what X took from VG since S1 opened. VG
+  // depends on Vint, which holds only the estimate so far, so the packet
+  // is solved together with the Vint that it gives.
+  task automatic transfer_end();
+    real packet, correction, error, loop;
+
+    packet = cx * vg_now();
+    for (int i = 1; i <= 4; i++)
+      packet = packet + ci[i] * (sampled[i] - plate_voltage(i));
+    loop   = cx / (cint * gain);
+    packet = (packet + loop * estimate) / (1.0 + loop);
+
+    correction = (packet - estimate) / cint;
+    error      = settling_error($realtime);
+    vint_at    = settled($realtime) + correction;
+    error_at   = error + correction;
+    t_at       = $realtime;
+  endtask
+
+  // UP closes with the new selection, while S1 holds X
+  task automatic select(logic [4:1] sel, logic [8:0] tap);
+    buses_move(tap);
+    for (int i = 1; i <= 4; i++)
+      plate_move(i, sel[i] ? bus_a : VSS);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Control lines
+  // ---------------------------------------------------------------------------
+
+  // The lines are read from control itself inside the process. Wires
+  // derived from it would update after the process has run.
+  logic       power_down, s, up_open, dn;
+  logic [4:1] sel;
+  logic [8:0] tap;
+
+  logic [17:0] previous = '0;
+
+  always @(control) begin
+    wait (loaded);
+    {power_down, s, up_open, dn, sel, tap} = control[16:0];
+
+    if (power_down != previous[16]) begin
+      vint_at  = vint_now();
+      error_at = 0.0;
+      t_at     = $realtime;
+      biased   = !power_down;
+    end
+
+    if (s && !previous[15])
+      transfer_start();
+
+    // DOWN opens before the selection moves, and UP closes with it
+    if (!dn && previous[13])
+      for (int i = 1; i <= 4; i++)
+        plate_move(i, -1);
+
+    if (up_open && !previous[14])
+      for (int i = 1; i <= 4; i++)
+        plate_move(i, -1);
+
+    if (dn && !previous[13])
+      dump(sel);
+
+    if (!s && previous[15])
+      transfer_end();
+
+    if (!up_open && (previous[14] || sel != previous[12:9] || tap != previous[8:0]))
+      select(sel, tap);
+
+    previous = control;
+    -> wake;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Comparator
+  // ---------------------------------------------------------------------------
+
+  // trips as Vint falls through VTH - hyst/2, releases at VTH + hyst/2
+  logic tripped = 1'b0;
+  real  wait_ns;
+
+  always begin
+    wait (loaded);
+    if (!biased)
+      tripped = 1'b0;
+    else if (!tripped && vint_now() <= vth - hyst / 2.0)
+      tripped = 1'b1;
+    else if (tripped && vint_now() >= vth + hyst / 2.0)
+      tripped = 1'b0;
+
+    // the next fall through the threshold, or nothing until the next event
+    wait_ns = 1.0e12;
+    if (biased && !tripped && ramp_slope() > 0.0)
+      wait_ns = (settled($realtime) - (vth - hyst / 2.0)) / ramp_slope() + 0.001;
+
+    // While the output still settles, the threshold is polled every 2 ns
+    // rather than solved for.
+    if (wait_ns <= 0.001 || (biased && tripped && settling_error($realtime) > 1.0e-6))
+      wait_ns = 2.0;
+
+    fork
+      #(wait_ns);
+      @(wake);
+    join_any
+    disable fork;
+  end
+
+  always @(tripped)
+    if (tripped) cmp <= #(trip_delay * 1.0e9) 1'b1;
+    else         cmp <= #(release_delay * 1.0e9) 1'b0;
+
+  // ---------------------------------------------------------------------------
+  // Start
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    string path;
+
+    cmp = 1'b0;
+    if (!$value$plusargs("frontend=%s", path))
+      $fatal(1, "frontend: no +frontend=FILE");
+    load(path);
+    bridge_and_divider();
+
+    // just above the threshold, as the transistor benches start
+    vint_at  = vth + 0.3;
+    error_at = 0.0;
+    t_at     = 0.0;
+    loaded   = 1'b1;
+  end
+
+endmodule
