@@ -120,30 +120,8 @@ cards of the stand-in gives 1 ps at tt.
 3. Interval sequence
 ====================
 
-The sequencer runs one interval of switch steps after every trip. The table
-counts CLK periods of 250 ns from the rise of S (rtl/sequencer.sv). DOWN
-opens a clock before the selection moves, and UP closes with it, so every
-left plate floats while the selection moves and X is never kicked below VSS
-by a plate that follows its lower node (athbridge failures, section 1.7).
-
-.. list-table::
-   :header-rows: 1
-
-   * - clock
-     - action
-   * - 0
-     - S1 opens and S2 closes through the non-overlap driver, two clocks
-       after the trip
-   * - 2
-     - UP opens and DOWN closes through the non-overlap driver: the dump
-   * - 10
-     - trip latch cleared, unless CMP is still high
-   * - 11
-     - S2 opens and S1 closes
-   * - 12
-     - DOWN opens
-   * - 13
-     - the selection moves to the next interval and UP closes
-   * - 21
-     - earliest start of the next interval; the sample settles until the
-       next trip
+The interval sequence of rtl/sequencer.sv is given in athbridge datasheet,
+section 6. DOWN opens a clock before the selection moves, and UP closes with
+it, so every left plate floats while the selection moves and X is never
+kicked below VSS by a plate that follows its lower node (athbridge failures,
+section 1.7).

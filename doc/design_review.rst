@@ -87,25 +87,28 @@ the run or test that covers it.
        a flip-flop clocked by the latch that loads a prepared level. EN low
        holds the sequencer in reset, and EN and RST_N restart with an offset
        phase.
-     - tests/sequencer_tb.sv (double pulse 20 ns apart, single 60 ns pulse,
-       EN pulse mid-phase with the comparator stuck high), and ``make
-       dcstart``, one stand-in conversion started from the DC operating
-       point.
+     - tests/sequencer_tb.sv around the front-end model (double pulse
+       20 ns apart, single 60 ns pulse, EN pulse mid-phase with the
+       integrator left at its low rail, RST_N pulse mid-phase, starts with
+       the integrator at either rail), and ``make dcstart``, one stand-in
+       conversion started from the DC operating point.
    * - 6
      - The conversion time left out the capacitor corner and the Iint spread
        (42 ms at 3.6 V, +2 %, cap wcs and Iint 10 % low).
      - moderate
      - The larger offset packet C_X VCM makes a frame about 3,700 shortest
        intervals. The figure is stated at the slow corner.
-     - model bench ``conversion_ms`` at every corner (not yet built, listed
-       in signoff/pending).
+     - model bench ``conversion_ms`` at every corner, with Iint, the
+       capacitors and the supply of each corner from its block simulations
+       (stretch row conversion_time).
    * - 7
      - FAST or RST_N changing mid-frame gave a decodable frame with a wrong
        M3.
      - moderate
      - FAST is taken at each frame start, and RST_N and EN restart with an
        offset phase.
-     - tests/sequencer_tb.sv, FAST toggled at each phase boundary.
+     - tests/sequencer_tb.sv, FAST toggled at each phase boundary and
+       RST_N pulsed mid-phase.
 
 3. Findings on the first whole-circuit netlist
 ==============================================

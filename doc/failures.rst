@@ -188,3 +188,75 @@ from X to VSS at the ends of the capacitor row now bring C_X to the planned
 and 15.8 ppm FS at tt (``signoff sim signoff/athbridge.toml
 standin_conversion --corner tt``, record ballast_sch).
 
+
+5. Front-end model
+==================
+
+5.1 VG read before the packet had arrived
+-----------------------------------------
+The first model stepped Vint at the dump by what each plate had moved just
+after sharing charge with its lower node, and read VG at S2 opening from
+that Vint. On a divider tap, whose own capacitance is small, most of the
+packet arrives later as the tap settles, so VG was read from a Vint that
+lacked it, and the finite gain did not cancel between the phases. With hand
+parameters at tt (A0 = 3000) the reduced conversion gave -138.5 ppm FS at
++2 %, and the error scaled with 1/A0 (-14.0 ppm FS at 30,000, -1367 at 300).
+The dump now steps Vint by what the plates will have moved once their nodes
+settle, and S2 opening solves the packet together with the Vint that it
+gives. The same run then gave -1.5 ppm FS, and the full conversion -0.4.
+
+5.2 Each Ci read three times
+----------------------------
+benches/model_blocks.sp first gave the second and third cores the same
+switch lines and bridge sources as the first, so INP saw three capacitor
+arrays and three dividers. Each Ci read 15.6 pF and a divider segment
+0.76 kOhm. The other cores now have their switches parked on their own lines
+and their bridge lines on a source of their own, and the bench reads 5.19
+to 5.24 pF and 6.40 kOhm at tt.
+
+5.3 Slew transient stopped at its first step
+--------------------------------------------
+The slew bench first held the integrator's DC point with the 1 TH inductor
+of the integrator bench. At ff_hot its transient stopped with 'timestep too
+small' at 0.1 ps, at node vcm. The DC point is now held by 10 GOhm, which
+with Cint is 160 ms against the 3 us run, and the bench runs at all three
+corners (7.03 V/us at ff_hot).
+
+5.4 No circuit slip moves the model's M3 error past its limit
+--------------------------------------------------------------
+A planted circuit fault must move a figure of the model past its limit. The
+slips below were tried on the model bench at tt (``signoff sim
+signoff/athbridge.toml model --corner tt`` on a patched copy), against
+15.2 ppm FS unpatched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - block figure
+     - model
+   * - NMOS output cascode of the OTA biased from vbn
+     - loop gain 45.1 dB
+     - 17.3 ppm FS
+   * - PMOS output cascode of the OTA biased from its mirror node
+     - loop gain 55.0 dB
+     - 2.3 ppm FS
+   * - integrator compensation capacitor drawn 100 pF
+     - unity gain 0.29 MHz
+     - 0.5 ppm FS
+   * - bottom resistor of the VCM string drawn 297 um
+     - VCM 1.16 V, Vint past the OTA's rail in every phase
+     - 0.6 ppm FS, conversion 63.5 ms
+   * - Iint mirror drawn 6.7:1
+     - Iint 1.95 uA
+     - conversion stops
+   * - Iint mirror drawn 4:1
+     - Iint about 2.5 uA
+     - conversion stops
+
+The model, like the circuit, turns finite gain, linear settling and a
+uniform clip into errors that scale with the packet, and these cancel in M3.
+What does not cancel (slewing past the transfer window, a clip in some phases
+only, intervals shorter than their sequence) needs a slip large enough to end
+the conversion, and a bench that stops is a crash, not a catch, to the faults
+check. The 4:1 mirror is kept as a planted fault and listed as not caught.

@@ -21,34 +21,13 @@ module frontend (
 
   localparam int COUNT = 27;
 
+  // in the order of the assignments in load
   string names [COUNT] = '{
-    "vdda",
-    "vbridge",
-    "imbalance",
-    "rarm",
-    "rlead",
-    "ccable",
-    "rseg",
-    "ctap",
-    "ron",
-    "cbus",
-    "ci1",
-    "ci2",
-    "ci3",
-    "ci4",
-    "cx",
-    "cint",
-    "vcm",
-    "gain",
-    "tau",
-    "slew",
-    "iint",
-    "vth",
-    "hyst",
-    "trip_delay",
-    "release_delay",
-    "vint_low",
-    "vint_high"
+    "vdda",  "vbridge", "imbalance", "rarm",       "rlead",         "ccable",
+    "rseg",  "ctap",    "ron",       "cbus",
+    "ci1",   "ci2",     "ci3",       "ci4",
+    "cx",    "cint",    "vcm",       "gain",       "tau",           "slew",   "iint",
+    "vth",   "hyst",    "trip_delay", "release_delay", "vint_low",  "vint_high"
   };
 
   bit   loaded = 1'b0;
@@ -121,6 +100,7 @@ module frontend (
     release_delay = given[24];
     vint_low      = given[25];
     vint_high     = given[26];
+
     if (cint <= 0.0 || cx <= 0.0 || iint <= 0.0 || tau <= 0.0 || slew <= 0.0 || gain <= 1.0)
       $fatal(1, "frontend: %s: a capacitance, current, time or gain is not positive", path);
   endtask
@@ -220,9 +200,9 @@ module frontend (
   // Buses and left plates
   // ---------------------------------------------------------------------------
 
-  // -1 is a floating bus or plate
-  int  bus_a = -1, bus_b = -1;
-  real bus_a_v = 0.0, bus_b_v = 0.0;
+  // -1 is a floating bus or plate. Bus 0 is A, bus 1 is B.
+  int  bus_node  [2]   = '{-1, -1};
+  real bus_v     [2]   = '{0.0, 0.0};
   int  plate_node [1:4] = '{-1, -1, -1, -1};
   real plate_v    [1:4] = '{0.0, 0.0, 0.0, 0.0};
 
@@ -241,6 +221,19 @@ module frontend (
       attach(n, ci[i], plate_v[i]);
   endtask
 
+  task automatic bus_move(int bus, int n);
+    if (bus_node[bus] == n)
+      return;
+    if (bus_node[bus] >= 0) begin
+      bus_v[bus] = voltage(bus_node[bus]);
+      detach(bus_node[bus], cbus);
+    end
+    bus_node[bus] = n;
+    if (n >= 0)
+      attach(n, cbus, bus_v[bus]);
+  endtask
+
+  // tap 0 puts INP and INN on the buses, tap j nodes j and j + 1
   task automatic buses_move(logic [8:0] tap);
     int a, b;
 
@@ -255,25 +248,8 @@ module frontend (
         a = j;
         b = j + 1;
       end
-
-    if (a != bus_a) begin
-      if (bus_a >= 0) begin
-        bus_a_v = voltage(bus_a);
-        detach(bus_a, cbus);
-      end
-      bus_a = a;
-      if (a >= 0)
-        attach(a, cbus, bus_a_v);
-    end
-    if (b != bus_b) begin
-      if (bus_b >= 0) begin
-        bus_b_v = voltage(bus_b);
-        detach(bus_b, cbus);
-      end
-      bus_b = b;
-      if (b >= 0)
-        attach(b, cbus, bus_b_v);
-    end
+    bus_move(0, a);
+    bus_move(1, b);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -365,7 +341,7 @@ module frontend (
     charge = 0.0;
     for (int i = 1; i <= 4; i++) begin
       upper = plate_voltage(i);
-      lower = sel[i] ? bus_b : VSS;
+      lower = sel[i] ? bus_node[1] : VSS;
       plate_move(i, -1);
       plate_move(i, lower);
       if (lower >= 0)
@@ -379,7 +355,7 @@ module frontend (
   // depends on Vint, which holds only the estimate so far, so the packet
   // is solved together with the Vint that it gives.
   task automatic transfer_end();
-    real packet, correction, error, loop;
+    real packet, correction, target, error, loop;
 
     packet = cx * vg_now();
     for (int i = 1; i <= 4; i++)
@@ -388,17 +364,27 @@ module frontend (
     packet = (packet + loop * estimate) / (1.0 + loop);
 
     correction = (packet - estimate) / cint;
+    target     = vint_at - ramp_slope() * ($realtime - t_at) + correction;
     error      = settling_error($realtime);
-    vint_at    = settled($realtime) + correction;
-    error_at   = error + correction;
-    t_at       = $realtime;
+
+    // Beyond the OTA's output rail VG is no longer held. X leaves with its
+    // share of the charge that Cint could not take, and Vint stays on the
+    // rail until Iint has refilled VG.
+    if (target > vint_high) begin
+      vint_at  = target - (target - vint_high) * cx / (cx + cint);
+      error_at = 0.0;
+    end else begin
+      vint_at  = settled($realtime) + correction;
+      error_at = error + correction;
+    end
+    t_at = $realtime;
   endtask
 
   // UP closes with the new selection, while S1 holds X
   task automatic select(logic [4:1] sel, logic [8:0] tap);
     buses_move(tap);
     for (int i = 1; i <= 4; i++)
-      plate_move(i, sel[i] ? bus_a : VSS);
+      plate_move(i, sel[i] ? bus_node[0] : VSS);
   endtask
 
   // ---------------------------------------------------------------------------

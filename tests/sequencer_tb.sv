@@ -303,12 +303,29 @@ module sequencer_tb;
   task automatic report(string detail);
     if (errors == 0) begin
       passed++;
-      $display("PASS  %-46s %s", current, detail);
+      $display("PASS  %-48s %s", current, detail);
     end else begin
       failed++;
-      $display("FAIL  %-46s %s, %0d errors", current, detail, errors);
+      $display("FAIL  %-48s %s, %0d errors", current, detail, errors);
     end
     errors = 0;
+  endtask
+
+  // After a restart, frame 1 must decode with the right M3. Frame 0 holds
+  // the recovery and is reported, not judged.
+  task automatic judge_restart(string what);
+    int  first, misses;
+    real ratio;
+
+    run_to(2 * 96 + 1);
+    decode(0, 32, first, ratio);
+    decode(96, 32, misses, ratio);
+    if (misses != 0 || !ratio_ok(ratio))
+      fail($sformatf("frame 1 %s: %0d misses, ratio %0.7f", what, misses, ratio));
+    if (first != 0)
+      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
+    else
+      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
   endtask
 
   // A hang counts as a failure of the case in progress.
@@ -317,7 +334,7 @@ module sequencer_tb;
   initial begin
     #(LIMIT);
     failed++;
-    $display("FAIL  %-46s timed out at %0.0f ms, later cases not run", current, LIMIT / 1.0e6);
+    $display("FAIL  %-48s timed out at %0.0f ms, later cases not run", current, LIMIT / 1.0e6);
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -328,7 +345,7 @@ module sequencer_tb;
   // Cases
   // ---------------------------------------------------------------------------
 
-  int   misses, trips_before, seq_before, forced_before, first_misses;
+  int   misses, trips_before, seq_before, forced_before;
   real  ratio;
 
   task automatic settle_on_start();
@@ -459,15 +476,7 @@ module sequencer_tb;
     #20_000.0;
     en = 1'b1;
     wait (running);
-    run_to(2 * 96 + 1);
-    decode(0, 32, first_misses, ratio);
-    decode(96, 32, misses, ratio);
-    if (misses != 0 || !ratio_ok(ratio))
-      fail($sformatf("frame 1 after EN: %0d misses, ratio %0.7f", misses, ratio));
-    if (first_misses != 0)
-      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
-    else
-      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+    judge_restart("after EN");
 
     // RST_N low for 2 us in signal interval 20
     current = "RST_N pulse mid-phase";
@@ -477,42 +486,18 @@ module sequencer_tb;
     #3000.0 rst_n = 1'b0;
     #2000.0 rst_n = 1'b1;
     wait (running);
-    run_to(2 * 96 + 1);
-    decode(0, 32, first_misses, ratio);
-    decode(96, 32, misses, ratio);
-    if (misses != 0 || !ratio_ok(ratio))
-      fail($sformatf("frame 1 after RST_N: %0d misses, ratio %0.7f", misses, ratio));
-    if (first_misses != 0)
-      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
-    else
-      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+    judge_restart("after RST_N");
 
     // starts with the integrator at either rail
     current = "start with the integrator at its low rail";
     reset_and_run(analog.vint_low);
     if (!cmp)
       fail("CMP low with Vint at the low rail");
-    run_to(2 * 96 + 1);
-    decode(0, 32, first_misses, ratio);
-    decode(96, 32, misses, ratio);
-    if (misses != 0 || !ratio_ok(ratio))
-      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
-    if (first_misses != 0)
-      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
-    else
-      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+    judge_restart("after the start");
 
     current = "start with the integrator at its high rail";
     reset_and_run(analog.vint_high);
-    run_to(2 * 96 + 1);
-    decode(0, 32, first_misses, ratio);
-    decode(96, 32, misses, ratio);
-    if (misses != 0 || !ratio_ok(ratio))
-      fail($sformatf("frame 1: %0d misses, ratio %0.7f", misses, ratio));
-    if (first_misses != 0)
-      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
-    else
-      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+    judge_restart("after the start");
 
     // FAST toggled 3 us into the first interval of every phase
     current = "FAST toggled at each phase boundary";

@@ -1,0 +1,435 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  athbridge datasheet
+.. ---------------------------------------------------------------------------
+
+==================
+athbridge datasheet
+==================
+
+1. Description
+==============
+
+athbridge reads a four-wire resistive bridge (pressure sensor or load cell)
+ratiometrically and gives the ratio Vout/VBS as the periods of a square wave.
+It is the piece-wise dynamic divider of van der Goes and Meijer under
+three-signal calibration, built on IHP SG13G2 with 3.3 V sg13_hv MOS, rppd
+resistors and cap_cmim capacitors, and a SystemVerilog phase sequencer on
+sg13g2_stdcell.
+
+A switched-capacitor integrator, an integrating current Iint and a
+comparator form a relaxation oscillator. Every interval dumps one packet of
+charge onto Cint and Iint removes it again, so each interval lasts Q/Iint. A
+frame has an offset phase (nothing sampled), a signal phase (Vout on all four
+sampling capacitors in parallel) and a reference phase (VBS piece by piece,
+one capacitor across one of eight divider resistors). Each phase steps through
+all 32 pairs of capacitor and resistor, 32 times in a normal frame and once
+in the fast mode. A tester counts the phase times and forms
+
+    M3 = (Tph1 - Tph3) / (Tph2 - Tph3) = 32 Vout / VBS
+
+in which Iint, the capacitor values, the offset charge and the comparator
+delay cancel. Full scale is the M3 span of 1.28 over a +/-2 % imbalance.
+Errors are given in ppm of that span (ppm FS), after calibration and with no
+trim.
+
+2. Block diagram
+================
+
+The drawn core holds the divider, the tap matrix, the sampling capacitors
+with their switches and the integrator. Every other block is a schematic.
+
+::
+
+   SENSEP,SENSEN --+                                      VCM -----------+
+   INP,INN --------+                                                     |
+   VDDA - divider -+- tap_matrix - bus A/B - cap_switches - Ci - X - S2 - VG -+- integrator - VINT - comparator - CMP
+                         ^                      ^    ^                        |   (OTA, Cint)               |
+                         |                      |    +- S1 to VSS       iint_mirror                          |
+                   level_shifter x17 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
+                         |                                     ^        |
+                   nonoverlap (S1/S2, UP/DOWN)           CLK, RST_N,    +--> OUT (10 pF)
+                                                         EN, FAST
+   IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
+
+3. Pins
+=======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply, divider string, level shifters
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and output
+   * - VSS
+     - supply
+     - 0 V
+     - common ground
+   * - SENSEP, SENSEN
+     - input
+     - VDDA
+     - bridge excitation sense lines (VBS)
+   * - INP, INN
+     - input
+     - VDDA
+     - bridge output (Vout)
+   * - IREF
+     - input
+     - VDDA
+     - reference current, 10 uA into the pin
+   * - CLK
+     - input
+     - VDDD
+     - sequencer clock, 4 MHz
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset, active low
+   * - EN
+     - input
+     - VDDD
+     - enable; low holds the sequencer in reset, parks the switches and
+       turns the bias off
+   * - FAST
+     - input
+     - VDDD
+     - 32 intervals a phase when high, 1024 when low, taken at each frame
+       start
+   * - OUT
+     - output
+     - VDDD
+     - period-modulated square wave, 10 pF load
+
+OUT is high for the first half of the signal and reference phases and low
+for the second half. In the offset phase it changes every N/4 intervals,
+which flags that phase by its doubled frequency, and Tph3 is the sum of its
+two short periods. After reset or EN the sequencer starts with an offset
+phase. A tester takes a signal, reference and offset phase in a row and
+discards the phases that follow a start from a rail.
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification over VDDA 3.0 to 3.6 V and
+-40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
+MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
+figure comes from `signoff run signoff/athbridge.toml` on commit @COMMIT@,
+except the drawn-core rows, which come from `signoff run signoff/core.toml`
+in the CI run of ef85187. "Extracted" means the drawn core's extracted
+netlist with the other blocks as schematics. "Stand-in" marks the derived HV
+cards on which the whole-circuit rows are shown while the kit's cards stop
+(README, section 3); a stand-in figure is not a sign-off of the row that it
+stands in for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 28 10 20
+
+   * - characteristic
+     - limit
+     - figure
+     - corner
+     - source, run
+   * - M3 error, full conversion (1024 intervals a phase), worst of nine
+       imbalances from -2 % to +2 %
+     - <= 200 ppm FS (stretch 100)
+     - 15.2, 0.8, 0.9 ppm FS
+     - tt, ss_cold, ff_hot
+     - model with block parameters from the extracted core and the
+       schematics, bench model
+   * - conversion time, full conversion, longest case of the range
+     - <= 40 ms (stretch)
+     - 28.7, 31.9, 28.5 ms
+     - tt, ss_cold, ff_hot
+     - model, bench model
+   * - M3 error, reduced conversion (32 intervals a phase), -2 % and +2 %
+     - <= 500 ppm FS
+     - 7.0 and 3.6; 10.0 and 4.4; 111.8 and 7.2 ppm FS
+     - tt; ss_cold; ff_hot
+     - extracted, stand-in, bench standin_conversion; on the kit's cards
+       the run stops between 40.6 us and 261.4 us
+   * - M3 error, reduced conversion, +2 %, ten mismatch samples
+     - <= 500 ppm FS
+     - worst 50.8 ppm FS
+     - tt
+     - extracted, stand-in, bench standin_conversion; on the kit's cards
+       the runs stop between 4.4 us and 148.5 us
+   * - frame errors of the reduced conversion
+     - 0
+     - 0
+     - all
+     - extracted, stand-in, bench standin_conversion
+   * - model against transistors, M3 of the reduced conversion, -2 % and +2 %
+     - <= 300 ppm FS
+     - 9.1 and 1.3 ppm FS
+     - tt
+     - model and extracted, stand-in, bench standin_agreement; on the
+       kit's cards the transistor run stops
+   * - integrator phase margin with Cint and the sampling load, S2 closed
+       and open
+     - >= 55 deg
+     - 78.7, 78.8, 78.4 deg
+     - tt, ss_cold, ff_hot
+     - schematic with the extracted wiring, bench integrator
+   * - the same on the drawn core
+     - >= 55 deg
+     - 75.7, 76.0, 75.1 deg
+     - tt, ss_cold, ff_hot
+     - extracted, bench core_loop
+   * - thermal noise referred to Vout, one 1024-interval phase, estimated
+       from .noise
+     - <= 2 uV rms
+     - 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03)
+     - tt
+     - schematic, bench noise
+   * - supply power, divider string included, bridge excluded
+     - <= 1.8 mW
+     - @POWER@
+     - tt
+     - extracted, stand-in, and the sequencer's gate netlist on the kit's
+       cards, bench standin_power
+   * - lowest X and lowest VG over the conversion
+     - >= -0.1 V, >= 0.1 V
+     - -0.028 V (ff_hot), 0.134 V (ss_cold)
+     - all
+     - extracted, stand-in, bench standin_conversion
+   * - level-shifter outputs beyond the rails
+     - <= 50 mV
+     - 6.2, 4.3, 7.6 mV
+     - tt, ss_cold, ff_hot
+     - schematic, bench level_shifter
+   * - sequencer setup and hold slack, 5 % derate
+     - >= 0 ns
+     - 23.68 ns (slow cells), 0.102 ns (fast cells)
+     - cell corners
+     - routed netlist, bench flow
+
+The next table gives figures of the same run that no row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Iint into VG (uA)
+     - 1.332
+     - 1.195
+     - 1.320
+   * - VCM (V)
+     - 0.497
+     - 0.451
+     - 0.542
+   * - C_X, Cint (pF), extracted
+     - 22.74, 16.05
+     - 24.99, 17.64
+     - 20.50, 14.45
+   * - OTA loop with S2 closed: DC gain (dB), unity gain (MHz)
+     - 68.3, 15.0
+     - 69.1, 14.6
+     - 67.3, 14.6
+   * - integrator slew, 11 pC packet (V/us)
+     - 6.46
+     - 5.80
+     - 7.03
+   * - comparator delay (ns), hysteresis (mV)
+     - 26.7, 4.76
+     - 29.6, 4.57
+     - 22.0, 4.63
+   * - sequencer VDDD power on transistors (uW)
+     - @LOGIC@
+     - not run
+     - not run
+
+The model's error is largest at tt, +1.5 % (15.2 ppm FS), where it is 1 ppm
+FS or less at the other imbalances. There the signal interval is 37.000
+clocks, a whole number, so the two to three clocks from each trip to S2
+closing stay the same through the signal phase instead of averaging, and
+VG at S2 opening, which moves with Vint by 1/A0, keeps one offset through it.
+
+5. Typical characteristics
+==========================
+
+The charts are made by `make plots` (tcl/plots.tcl and layout/snapshot.py)
+from the tables and logs of the last `signoff run`, and each names its run.
+
+.. figure:: plots/m3_error.png
+
+   M3 error of the full conversion on the model at each corner, from the
+   model bench of the run in section 4.
+
+.. figure:: plots/phase_times.png
+
+   Phase times of the full conversion on the model at tt, from the same
+   bench. Tph1 follows the imbalance, Tph2 and Tph3 do not.
+
+.. figure:: plots/phase_margin.png
+
+   Integrator phase margin over the corners, on the schematic with the
+   extracted wiring loads and on the extracted core.
+
+.. figure:: plots/core_layout.png
+
+   The drawn core, 508.3 x 146.8 um, from build/layout/core.gds.
+
+6. Interval timing
+==================
+
+The sequencer runs one interval of switch steps after every trip. The table
+counts CLK periods of 250 ns from the rise of S. The capacitor-side gates
+move only while S1 or S2 holds X, so their injection never reaches Cint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - action
+   * - 0
+     - S1 opens and S2 closes through the non-overlap driver, two to three
+       clocks after the trip: X swings to VCM
+   * - 2
+     - UP opens and DOWN closes: the signal dump
+   * - 10
+     - trip latch cleared, unless CMP is still high
+   * - 11
+     - S2 opens and S1 closes
+   * - 12
+     - DOWN opens
+   * - 13
+     - the selection moves to the next interval and UP closes
+   * - 21
+     - earliest start of the next interval; the sample settles until the
+       next trip
+
+The sequence and the sample need 22 clocks (5.5 us), and the shortest
+interval of the range is 7.39 us, in the signal phase at ff_hot, -2 % (model
+bench). When a sequence ends with the latch
+already set, the next interval starts at once, so an integrator that starts
+below the threshold is pumped up by back-to-back dumps.
+
+7. Front-end model
+==================
+
+model/frontend.sv is a continuous-time real-number model of everything
+analog, driven by the sequencer RTL in Icarus. Its state changes only at
+switch events and comparator crossings, which it computes in closed form.
+
+* Each source node (SENSEP, SENSEN, the taps T2 to T8, INP, INN) relaxes to
+  its DC value through its Thevenin resistance, with its own capacitance and
+  whatever bus and plates are attached. A plate or a bus that joins a node
+  shares charge with it first. The bridge has its arms, leads and 100 pF of
+  cable on every line.
+* The packet of an interval is what X takes from VG between S1 opening and
+  S2 opening, C_X VG + sum of Ci (V_upper - V_lower), with the plate
+  voltages of those two instants.
+* VG at S2 opening is VCM less (Vint - VTH)/A0 and less the share of the
+  OTA's remaining settling error that sits on X. The packet and the Vint
+  that it gives are solved together.
+* Vint steps at S2 closing and at the dump, slews at the measured rate and
+  then settles with tau = 1/(2 pi f_u), and falls at Iint/Cint. It is held
+  between the OTA's output rails.
+* The comparator trips at VTH - hyst/2 after its delay and releases at
+  VTH + hyst/2 after its release time.
+
+The bench benches/model.tcl takes every parameter from block simulations at
+the corner of its run, on the kit's cards. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block simulation
+   * - A0, f_u
+     - integrator bench, loop gain with S2 closed
+   * - Iint, VTH
+     - integrator bench, operating point of bias and iint_mirror
+   * - delay, release time, hysteresis
+     - comparator bench
+   * - C_X, Cint, each Ci, bus capacitance
+     - benches/model_blocks.sp, admittances of the extracted core at 100 kHz
+   * - divider segment, gate resistance
+     - the same, INP joined to taps T2 and T4 through bus A
+   * - VCM, output rails
+     - the same, operating points
+   * - slew rate
+     - benches/model_slew.sp, an 11 pC packet onto the extracted core's VG
+
+The model leaves out the channel charge of S1 and S2, the noise, and the
+voltage coefficient of cap_cmim, which the kit's model does not have. The
+share of S1's channel charge that stays on X depends on the impedance that X
+sees, which differs between the phases, so it does not cancel exactly
+(athbridge failures, section 4.1). The tap nodes' own capacitance is taken as
+that of a bus. The agreement benches run the model and the transistors on
+the same reduced conversion, and their difference bounds what the model
+leaves out.
+
+8. Porting note
+===============
+
+8.1 Supply
+----------
+
+The published interface ran from a 5 V supply. athbridge runs its analog part
+from VDDA at 3.0 to 3.6 V on sg13_hv MOS, and its sequencer from VDDD at 1.08
+to 1.32 V on sg13g2_stdcell. Seventeen level shifters carry the control lines
+up to VDDA. The reduced supply sets the virtual ground VG at VCM = 0.5 V, so X
+swings from VSS to VCM in every interval and the offset packet C_X VCM keeps
+every interval positive over the whole range.
+
+8.2 Capacitor type
+------------------
+
+Each sampling capacitor Ci is 5 pF of cap_cmim, made of two 2.5 pF halves
+connected anti-parallel so that the odd-order voltage coefficient cancels.
+The kit's cap_cmim model is linear and has no plate parasitics, so the plate
+and wiring capacitance comes from the extracted core, and the benefit of the
+pairing cannot be seen in simulation. Cint is 16 pF of cap_cmim, also in an
+anti-parallel pair. X carries a ballast of 2.5 pF of cap_cmim to VSS, which
+sets C_X near 23 pF. With X's wiring alone the share of S1's channel charge
+left on X differs between the phases, and the M3 error of the schematic
+without wiring loads reached 500 ppm FS at tt.
+
+8.3 kT/C
+--------
+
+The sampled noise of one interval is kT C_X at S1 opening and about the same
+again at S2 opening. Referred to Vout over one phase of N intervals it is
+sqrt(2 k T C_X / (N (sum of Ci)^2)), which is 0.68 uV rms for C_X = 23 pF,
+sum of Ci = 20 pF and N = 1024. The noise bench estimates kT/C, the OTA and
+VCM together from .noise, since ngspice has no periodic noise analysis.
+
+8.4 Settling budget
+-------------------
+
+The table gives the windows that the interval sequence leaves for each
+settling step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - window
+     - requirement
+   * - sampling of INP, INN and the taps
+     - at least 2 us (S1 closed until the trip)
+     - 11 tau of 100 pF behind 1.51 kOhm, 12 tau on a middle tap
+   * - transfer onto Cint
+     - 2.25 us (S2 closed)
+     - INN residual at S2 opening at most 5 uV
+   * - integrator slewing of the offset packet
+     - within the transfer
+     - 0.7 V at 5.8 V/us or more (0.12 us)
+   * - break-before-make dead time
+     - 25 ns
+     - 5 to 40 ns

@@ -10,42 +10,39 @@ integrating current, the capacitor values, the offset charge and the
 comparator delay cancel. Full scale is the M3 span of 1.28 over a +/-2 %
 bridge imbalance.
 
-## 1. Block diagram
+## 1. Datasheet
 
-```
- SENSEP,SENSEN ──┐                                     VCM ─────────┐
- INP,INN ────────┤                                                  │
- VDDA ─ divider ─┴─ tap_matrix ─ bus A/B ─ cap_switches ─ sampling_caps ─ X ─ S2 ─ VG ─┬─ integrator ─ VINT ─ comparator ─ CMP
-                       ▲                       ▲   ▲                                  │   (OTA, Cint)              │
-                       │                       │   └ S1 to VSS                 iint_mirror                          │
-                       │                       │                                                                   ▼
-                 level_shifter x17 ◄── sg13g2 buffers ◄── sequencer (trip latch, OUT flip-flop) ◄──────────────────┘
-                       │                                        ▲        │
-                 nonoverlap (S1/S2, UP/DOWN)               CLK, RST_N,   └──► OUT (10 pF)
-                                                           EN, FAST
- IREF ── bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
-```
+The block diagram, pins, electrical characteristics, typical curves,
+interval timing, front-end model and porting note are in the athbridge
+datasheet (doc/datasheet.rst).
 
 ## 2. Results
 
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
-it. Every figure is from the CI run of `.ci/run` on the commit that drew the
-core, which ran `signoff run` whole on signoff/athbridge.toml and
-signoff/core.toml. The core (divider, tap matrix, sampling capacitors, their
-switches and the integrator) is drawn, and the whole-circuit runs simulate
-its extracted netlist with the other blocks as schematics. The block benches
-simulate schematics. "Kit" marks the kit's model cards, "stand-in" the
-derived HV cards of section 3. Unmet rows are listed in signoff/pending with
-their reasons.
+it. Every figure of signoff/athbridge.toml is from `signoff run
+signoff/athbridge.toml` on commit @COMMIT@, and those of signoff/core.toml
+from its CI run on ef85187 (the core has not changed since). `.ci/run` on a
+fresh clone of @COMMIT@ gave the same figures (athbridge performance, section
+6). The core (divider, tap matrix, sampling capacitors, their switches and the
+integrator) is drawn, and the whole-circuit runs and the model's block
+simulations use its extracted netlist with the other blocks as schematics.
+The block benches simulate schematics. "Kit" marks the kit's model cards,
+"stand-in" the derived HV cards of section 3. Unmet rows are listed in
+signoff/pending with their reasons.
 
-| row | limit | figure | netlist, cards | run that made it |
+| row | limit | figure | source, cards | run that made it |
 |---|---|---|---|---|
 | integrator_pm: phase margin, worse of S2 closed and open | >= 55 deg | 78.7 deg (tt), 78.8 (ss_cold), 78.4 (ff_hot) | schematic with extracted wiring loads, kit | `signoff run signoff/athbridge.toml`, bench integrator |
 | core_integrator_pm: the same on the drawn core | >= 55 deg | 75.7 deg (tt), 76.0 (ss_cold), 75.1 (ff_hot) | extracted core, kit | `signoff run signoff/core.toml`, bench core_loop |
 | core DRC and LVS | 0 errors, match | 0 errors; 117 devices and 42 ports match; 74,616 um2, 1,987 fF of wiring | layout | same run |
 | core_shielding: X or VG to a bus or another control line | <= 10 aF | 2.9 aF (VG to S1); 0 to every bus and control line but S1 and S2 | extracted core | same run, bench core_coupling |
 | noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
+| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %: 15.2 ppm FS (tt, +1.5 %), 0.8 (ss_cold), 0.9 (ff_hot) | model, block parameters from the extracted core and schematics, kit | same run, bench model |
+| model_m3_error_stretch (stretch) | <= 100 ppm FS | met, as model_m3_error | model | same run |
+| conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 31.9 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
+| model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops as function_tt does | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
+| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 9.1 ppm FS (-2 %), 1.3 (+2 %) | model and extracted core, stand-in | same run, bench standin_agreement |
 | function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 40.6 us (-2 %) and 46.1 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
 | function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 61.6 us and 261.4 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
 | reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
@@ -55,32 +52,42 @@ their reasons.
 | standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
 | standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 111.8 ppm FS (ff_hot, -2 %); ss_cold 10.0 and 4.4, ff_hot 111.8 and 7.2 (-2 %, +2 %) | extracted core, stand-in | same run |
 | standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 50.8 ppm FS (sample 7); the other nine 0.2 to 32.3 | extracted core, stand-in | same run |
-| standin_power: stand-in for power | <= 1.8 mW | 0.930 mW (VDDA 0.930, VDDD 0.0002) | extracted core, stand-in | same run, bench standin_power |
-| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 14.3 ppm FS | extracted core, stand-in | same run, bench standin_startup |
+| standin_power: stand-in for power, sequencer included | <= 1.8 mW | @POWER@ | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_power |
+| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery @STARTUP@ ppm FS | extracted core, stand-in | same run, bench standin_startup |
 | standin_x_floor: lowest X | >= -0.1 V | -0.028 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
 | standin_vg_floor: lowest VG | >= 0.1 V | 0.134 V (ss_cold) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
-| model_m3_error: full conversion on the model | <= 200 ppm FS | not built: the model is not written yet | none | pending |
-| model_agreement: model against transistors | <= 300 ppm FS | not built, as model_m3_error | none | pending |
-| sequencer_bench: testbench failures | 0 | 0 of 9 cases | RTL | same run, `bash tests/sequencer_bench.sh` (Icarus) |
+| sequencer_bench: testbench failures | 0 | 0 of 12 cases | RTL with the front-end model at tt | same run, `bash tests/sequencer_bench.sh` (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | RTL | same run |
 | sequencer_setup_slack: slow cell corner, 5 % derate | >= 0 ns | 23.68 ns | routed netlist | same run, `bash flow/run.sh` |
 | sequencer_hold_slack: fast cell corner, 5 % derate | >= 0 ns | 0.102 ns | routed netlist | same run |
 | sequencer_route: routing violations | 0 | 0 | routed netlist | same run |
 
-The planted faults were caught in the same run: gate_driven_shifter (the
-level shifter's pull-downs driven at the gate) by row shifter_rails, and
-merged_input_well (one NWell over the OTA's whole PMOS row) by the core's LVS.
+The planted faults gate_driven_shifter (the level shifter's pull-downs
+driven at the gate), early_select (DOWN released with the selection move)
+and merged_input_well (one NWell over the OTA's whole PMOS row) were caught
+in the same runs, by rows shifter_rails and sequencer_bench and by the
+core's LVS. strong_iint_mirror (the Iint mirror drawn 4:1) was not caught:
+every interval ends before its sequence and the model's conversion stops,
+which the faults check takes as a crash. It is listed in signoff/pending,
+and athbridge failures, section 5.4, gives the six circuit slips tried on
+the model.
 
-The stretch rows (model error, conversion time) wait for the model. On the
-stand-in at tt with the extracted core, `make sweep` gave 7.0, 11.0, 6.4, 66.7
-and 3.6 ppm FS at imbalances of -2, -1, 0, +1 and +2 %, so the largest error
-over the range is 66.7 ppm FS, at +1 %.
+The power rows count the sequencer as its synthesised gate netlist (204 kit
+cells, 50 of them flip-flops, from yosys with the typical Liberty file)
+simulated on transistors with the kit's cell netlists. The whole-circuit deck
+runs the sequencer as a Verilator model and gives the power of VDDA and of
+the VDDD buffers and shifters. benches/logic_power.tcl then runs the gate
+netlist alone in Icarus with the kit's Verilog cell models, takes every
+flip-flop's state at the start of one interval of each phase, starts an
+ngspice run of the gate netlist from that state for one 36-clock interval
+of each phase, checks its outputs and flip-flops against the Icarus run at
+every clock, and adds the mean VDDD power of the three windows. The netlist
+is the one from synthesis, so the clock-tree buffers of the routed design
+are not counted.
 
-The sequencer bench drives the RTL with a behavioural integrator and
-comparator written in the testbench itself, not yet with the real-number
-model. Block figures that no row holds are in athbridge block data, and the CPU
-time and accuracy of the long runs in athbridge performance.
+Block figures that no row holds are in athbridge block data, and the CPU time
+and accuracy of the long runs in athbridge performance.
 
 ## 3. Whole-circuit runs and their stand-in
 
@@ -90,7 +97,8 @@ sample (between 4 us and 250 us of the 1.0 ms needed). A Newton iterate in a
 PSP103 device runs away to kV, the model returns NaN, and ngspice 45 retries
 every smaller step from that NaN. The rows that need a whole run are
 therefore open because of the simulator and the kit's HV cards:
-function_tt, function, reduced_m3_error, mismatch_m3_error and power. They
+function_tt, function, reduced_m3_error, mismatch_m3_error, power and
+model_agreement, whose transistor run is the same conversion. They
 stand in signoff/pending with reasons that start with 'tool:', and their
 benches still run in CI on the kit's cards, so every run prints where it
 stopped.
@@ -104,8 +112,8 @@ script fails unless ngspice shows rbulko = 0 on both HV devices. Everything
 else in the run is the same: the netlist, every other model, the corner, the
 mismatch seed and the figures. The stand-in rows (standin_function_tt,
 standin_function, standin_reduced_m3_error, standin_mismatch_m3_error,
-standin_power) hold the specification's limits, and each says which locked
-row it stands in for.
+standin_power, standin_model_agreement) hold the specification's limits,
+and each says which locked row it stands in for.
 
 The derived cards change the block benches very little. At tt the
 integrator's phase margin moves by 0.05 degrees, the level shifter's delays by
@@ -135,7 +143,8 @@ The test command and the records outside CI are make targets:
 | `make fairness` | the block benches at typical on the kit's and on the derived cards |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.py |
 | `make crossings` | each block's shortest bench at the four corner crossings of benches/crossings.toml |
-| `make plots` | the datasheet charts in doc/plots, from the tables of the last `make signoff` |
+| `make plots` | the datasheet charts in doc/plots, from the tables and logs of the last `make signoff` |
+| `make model-params` | the model bench at tt, whose +2 % parameters become tests/cases/frontend_tt.txt for the sequencer testbench |
 
 `make check` is also what CI runs, through `.ci/run`. Each record leaves its
 figures in build/records/NAME/spec/values.csv.
@@ -160,12 +169,13 @@ off.
 | spice/ | one hand-written subcircuit a block, with core.sp and top.sp |
 | layout/ | the KLayout script of the drawn core and its snapshot script |
 | rtl/ | the sequencer |
+| model/ | the real-number front-end model and its conversion testbench |
 | benches/ | ngspice decks and their post scripts |
-| tcl/ | measurement procedures (OUT decoding, netlist reading, charts) and the derivation of the stand-in cards |
+| tcl/ | measurement procedures (OUT decoding, netlist reading, model parameters, gate netlists, charts) and the derivation of the stand-in cards |
 | tests/ | tcltest cases, the sequencer testbench and their inputs in tests/cases/ |
 | flow/ | the stock OpenROAD flow of the sequencer |
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the locked limits and the pending list |
-| doc/ | design review, failures, performance, layout and crossing records, with the charts in doc/plots |
+| doc/ | datasheet, design review, failures, block data, performance, layout and crossing records, with the charts in doc/plots |
 
 ## 7. Tools
 
