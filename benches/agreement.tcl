@@ -5,11 +5,8 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc fail {message} {
-    puts stderr "agreement: $message"
-    exit 1
-}
+set bench agreement
+source [file join $root tcl benchenv.tcl]
 
 # The transistor run is the stand-in on derived cards, or with -kit the
 # same deck on the kit's own HV cards.
@@ -17,10 +14,8 @@ set kit [expr {$argv eq "-kit"}]
 if {!$kit && $argv ne ""} {
     fail "usage: tclsh benches/agreement.tcl ?-kit?"
 }
-if {![info exists env(SIGNOFF_DIR)] || ![info exists env(SIGNOFF_IMBALANCE)]} {
-    fail "SIGNOFF_DIR and SIGNOFF_IMBALANCE must be set"
-}
-set folder $env(SIGNOFF_DIR)
+set folder [require_env SIGNOFF_DIR]
+require_env SIGNOFF_IMBALANCE
 
 # ---------------------------------------------------------------------------
 # Runs

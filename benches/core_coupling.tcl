@@ -4,13 +4,10 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench core_coupling
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl netlist.tcl]
-
-proc fail {message} {
-    puts stderr "core_coupling: $message"
-    exit 1
-}
 
 if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
     fail "SIGNOFF_NETLIST is not set"

@@ -4,19 +4,14 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench core_loop
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl ngrun.tcl]
 source [file join $root tcl netlist.tcl]
 
-proc fail {message} {
-    puts stderr "core_loop: $message"
-    exit 1
-}
-
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
+    require_env $name
 }
 set folder $env(SIGNOFF_DIR)
 

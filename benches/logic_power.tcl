@@ -4,22 +4,12 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench logic_power
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl ngrun.tcl]
 source [file join $root tcl gatenet.tcl]
 source [file join $root tcl outdecode.tcl]
-
-proc fail {message} {
-    puts stderr "logic_power: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
 
 # ---------------------------------------------------------------------------
 # Settings

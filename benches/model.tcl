@@ -5,21 +5,11 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench model
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl ngrun.tcl]
 source [file join $root tcl frontend.tcl]
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
 
 # ---------------------------------------------------------------------------
 # Arguments

@@ -123,9 +123,8 @@ discards the phases that follow a start from a rail.
 The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
-figure comes from `signoff run signoff/athbridge.toml` on commit @COMMIT@,
-except the drawn-core rows, which come from `signoff run signoff/core.toml`
-in the CI run of ef85187. "Extracted" means the drawn core's extracted
+figure comes from the CI run of `.ci/run` on commit 4f2b441, which ran
+`signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted" means the drawn core's extracted
 netlist with the other blocks as schematics. "Stand-in" marks the derived HV
 cards on which the whole-circuit rows are shown while the kit's cards stop
 (README, section 3); a stand-in figure is not a sign-off of the row that it
@@ -194,7 +193,8 @@ stands in for.
      - schematic, bench noise
    * - supply power, divider string included, bridge excluded
      - <= 1.8 mW
-     - @POWER@
+     - 0.936 mW (VDDA 0.930, VDDD buffers and shifters 0.0002, sequencer
+       0.0056)
      - tt
      - extracted, stand-in, and the sequencer's gate netlist on the kit's
        cards, bench standin_power
@@ -248,7 +248,7 @@ The next table gives figures of the same run that no row holds.
      - 29.6, 4.57
      - 22.0, 4.63
    * - sequencer VDDD power on transistors (uW)
-     - @LOGIC@
+     - 5.6
      - not run
      - not run
 

@@ -407,14 +407,22 @@ hundreds of microseconds (Tool and kit notes, section 5).
 6. CI
 =====
 
-``.ci/run`` was run in a fresh clone of the commit that drew the core, with
-nothing beside it and an empty HOME, on 8 cores. It took 2,432 s of wall time,
-2,385 s of it in the spec group of ``signoff run signoff/athbridge.toml`` and
-under a minute in ``signoff run signoff/core.toml``. It ended SIGNOFF OPEN for
-athbridge, with the five 'tool:' rows and the two model rows open and every
-other row met, and SIGNOFF PASS for the core. The 17 runs on the kit's cards
-stop within 262 us, so the 18 stand-in runs of 11 to 18 minutes each set the
-CI time, and the aim of 30 minutes is missed by 11 minutes. An earlier run of
-the same netlists, one comment line older, took 2,581 s and gave the same
-figures. On a machine with 2 cores they would take about 2 hours, about the
-whole time CI allows.
+``.ci/run`` was run in a fresh clone of commit 4f2b441, with a copy of the
+shared documents beside it (so that signoff's lock check compared the locked
+limits, and passed) and an empty HOME, on 8 cores. It passed in 3,047 s of
+wall time, 2,956 s of it in the spec group of ``signoff run
+signoff/athbridge.toml``, 66 s in its faults group and under a minute in
+``signoff run signoff/core.toml``. It ended SIGNOFF OPEN for athbridge, with
+the six 'tool:' rows and the uncaught fault strong_iint_mirror open and
+every other row met, and SIGNOFF PASS for the core.
+
+The long runs set the time. The 18 stand-in conversions take 11 to 18
+minutes each as before. The two runs of standin_agreement add a stand-in
+conversion each (about 12 minutes), and standin_power now takes about 22
+minutes, of which 697 s are the three windows of the sequencer on
+transistors (220 to 239 s of ngspice analysis each). The model bench takes
+39 to 50 s at each corner, with its four block simulations and nine full
+conversions on the model. The 30-minute aim is missed by 21 minutes, and the run stays
+within 60. The earlier run on the commit that drew the core took 2,432 s.
+The long runs add up to about 5.5 CPU hours, so a machine with 2 cores
+would take nearly 3 hours, more than the 120 minutes that CI allows.

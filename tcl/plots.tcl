@@ -5,14 +5,11 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench plots
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl plot.tcl]
 source [file join $root tcl frontend.tcl]
-
-proc fail {message} {
-    puts stderr "plots: $message"
-    exit 1
-}
 
 if {[llength $argv] != 1} {
     fail "usage: tclsh tcl/plots.tcl OUTPUT_FOLDER"

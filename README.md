@@ -20,16 +20,15 @@ datasheet (doc/datasheet.rst).
 
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
-it. Every figure of signoff/athbridge.toml is from `signoff run
-signoff/athbridge.toml` on commit @COMMIT@, and those of signoff/core.toml
-from its CI run on ef85187 (the core has not changed since). `.ci/run` on a
-fresh clone of @COMMIT@ gave the same figures (athbridge performance, section
-6). The core (divider, tap matrix, sampling capacitors, their switches and the
-integrator) is drawn, and the whole-circuit runs and the model's block
-simulations use its extracted netlist with the other blocks as schematics.
-The block benches simulate schematics. "Kit" marks the kit's model cards,
-"stand-in" the derived HV cards of section 3. Unmet rows are listed in
-signoff/pending with their reasons.
+it. Every figure is from the CI run of `.ci/run` on a fresh clone of commit
+4f2b441, which ran `signoff run` whole on signoff/athbridge.toml and
+signoff/core.toml (athbridge performance, section 6). The core (divider, tap
+matrix, sampling capacitors, their switches and the integrator) is drawn, and
+the whole-circuit runs and the model's block simulations use its extracted
+netlist with the other blocks as schematics. The block benches simulate
+schematics. "Kit" marks the kit's model cards, "stand-in" the derived HV
+cards of section 3. Unmet rows are listed in signoff/pending with their
+reasons.
 
 | row | limit | figure | source, cards | run that made it |
 |---|---|---|---|---|
@@ -52,8 +51,8 @@ signoff/pending with their reasons.
 | standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
 | standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 111.8 ppm FS (ff_hot, -2 %); ss_cold 10.0 and 4.4, ff_hot 111.8 and 7.2 (-2 %, +2 %) | extracted core, stand-in | same run |
 | standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 50.8 ppm FS (sample 7); the other nine 0.2 to 32.3 | extracted core, stand-in | same run |
-| standin_power: stand-in for power, sequencer included | <= 1.8 mW | @POWER@ | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_power |
-| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery @STARTUP@ ppm FS | extracted core, stand-in | same run, bench standin_startup |
+| standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.936 mW: VDDA 0.930, VDDD buffers and shifters 0.0002, sequencer 0.0056 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_power |
+| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 14.3 ppm FS | extracted core, stand-in | same run, bench standin_startup |
 | standin_x_floor: lowest X | >= -0.1 V | -0.028 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
 | standin_vg_floor: lowest VG | >= 0.1 V | 0.134 V (ss_cold) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
