@@ -124,8 +124,9 @@ The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
 figure comes from the CI run of `.ci/run` on commit 4f2b441, which ran
-`signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted" means the drawn core's extracted
-netlist with the other blocks as schematics. "Stand-in" marks the derived HV
+`signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted"
+means the drawn core's extracted netlist with the other blocks as
+schematics. "Stand-in" marks the derived HV
 cards on which the whole-circuit rows are shown while the kit's cards stop
 (README, section 3); a stand-in figure is not a sign-off of the row that it
 stands in for.
@@ -312,11 +313,11 @@ move only while S1 or S2 holds X, so their injection never reaches Cint.
      - earliest start of the next interval; the sample settles until the
        next trip
 
-The sequence and the sample need 22 clocks (5.5 us), and the shortest
-interval of the range is 7.39 us, in the signal phase at ff_hot, -2 % (model
-bench). When a sequence ends with the latch
-already set, the next interval starts at once, so an integrator that starts
-below the threshold is pumped up by back-to-back dumps.
+The sequence and the sample need 22 clocks (5.5 us). The shortest mean
+interval of a phase over the range is 7.39 us, in the signal phase at
+ff_hot, -2 % (model bench). When a sequence ends with the latch already set,
+the next interval starts at once, so an integrator that starts below the
+threshold is pumped up by back-to-back dumps.
 
 7. Front-end model
 ==================

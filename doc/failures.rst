@@ -245,7 +245,8 @@ signoff/athbridge.toml model --corner tt`` on a patched copy), against
      - unity gain 0.29 MHz
      - 0.5 ppm FS
    * - bottom resistor of the VCM string drawn 297 um
-     - VCM 1.16 V, Vint past the OTA's rail in every phase
+     - VCM 1.16 V, VTH 1.69 V; Vint near 3.4 V at the reference dump, back
+       under the OTA's rail (3.30 V) before S2 opens
      - 0.6 ppm FS, conversion 63.5 ms
    * - Iint mirror drawn 6.7:1
      - Iint 1.95 uA
@@ -254,8 +255,9 @@ signoff/athbridge.toml model --corner tt`` on a patched copy), against
      - Iint about 2.5 uA
      - conversion stops
 
-The model, like the circuit, turns finite gain, linear settling and a
-uniform clip into errors that scale with the packet, and these cancel in M3.
+The model, like the circuit, turns finite gain and linear settling into
+errors that scale with the packet, and these cancel in M3. A clip during the
+transfer loses nothing while Vint is back under the rail when S2 opens.
 What does not cancel (slewing past the transfer window, a clip in some phases
 only, intervals shorter than their sequence) needs a slip large enough to end
 the conversion, and a bench that stops is a crash, not a catch, to the faults

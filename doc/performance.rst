@@ -424,5 +424,8 @@ transistors (220 to 239 s of ngspice analysis each). The model bench takes
 39 to 50 s at each corner, with its four block simulations and nine full
 conversions on the model. The 30-minute aim is missed by 21 minutes, and the run stays
 within 60. The earlier run on the commit that drew the core took 2,432 s.
+A second run, on 33b0e95 (the same circuits and benches, with the bench
+scripts' shared preamble moved into tcl/benchenv.tcl), took 3,172 s and gave
+the same figures in both configurations.
 The long runs add up to about 5.5 CPU hours, so a machine with 2 cores
 would take nearly 3 hours, more than the 120 minutes that CI allows.
