@@ -7,6 +7,8 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 set bench agreement
 source [file join $root tcl benchenv.tcl]
+source [file join $root tcl textfile.tcl]
+source [file join $root tcl frontend.tcl]
 
 # The transistor run is the stand-in on derived cards, or with -kit the
 # same deck on the kit's own HV cards.
@@ -30,9 +32,7 @@ proc m3_of {name command} {
     set status [catch {exec {*}$command 2>@1} output]
     set env(SIGNOFF_DIR) $folder
     set log [file join $run $name.out]
-    set channel [open $log w]
-    puts -nonewline $channel $output
-    close $channel
+    textfile::write $log $output
     if {$status} {
         set lines [lsearch -all -inline -not [split [string trim $output] \n] "child process exited abnormally"]
         fail "$name run failed, see $log: [lindex $lines end]"
@@ -54,4 +54,4 @@ set transistors [m3_of transistors $command]
 
 puts [format "m3_model = %.8f" $model]
 puts [format "m3_transistors = %.8f" $transistors]
-puts [format "m3_diff_ppm = %.3f" [expr {abs($model - $transistors) / 1.28 * 1e6}]]
+puts [format "m3_diff_ppm = %.3f" [expr {abs($model - $transistors) / $frontend::full_scale * 1e6}]]
