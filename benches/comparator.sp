@@ -101,5 +101,8 @@ echo "release_ns = $&release_ns"
 echo "hyst_mv = $&hyst_mv"
 echo "idd_ua = $&idd_ua"
 echo "swing_ok = $&swing_ok"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

@@ -123,5 +123,8 @@ echo "pm_open = $&pm_open"
 let pm_c = $pm_closed_kept
 let pm_deg = (pm_c + pm_open - abs(pm_c - pm_open))/2
 echo "pm_deg = $&pm_deg"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

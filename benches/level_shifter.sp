@@ -128,5 +128,8 @@ echo "in_min_v = $&in_min"
 echo "in_max_v = $&in_max"
 echo "inb_min_v = $&inb_min"
 echo "inb_max_v = $&inb_max"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

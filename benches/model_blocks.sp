@@ -177,5 +177,8 @@ op
 let vint_high_v = v(vint3)
 echo "vint_high_v = $&vint_high_v"
 
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

@@ -41,5 +41,8 @@ let slew_v_us = slew_max/1e6
 let step_v = rise - base
 echo "slew_v_us = $&slew_v_us"
 echo "step_v = $&step_v"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

@@ -123,5 +123,8 @@ echo "ktc_uv = $&ktc_uv"
 echo "ota_uv = $&ota_uv"
 echo "vout_uv = $&vout_uv"
 echo "rppd_noise_ratio = $&ratio"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 .end

@@ -14,6 +14,8 @@ supply power over a reduced conversion
 .control
 save v(out) v(vdda) v(vddd) vdda#branch vddd#branch
 run
+* CPU, timepoints and iterations for the CPU table
+rusage all
 
 * average from 20 us to the end of the run, so the window follows tstop
 let tend = time[length(time) - 1]

@@ -109,6 +109,9 @@ echo "tph3_us = $&tph3_us"
 echo "tph1_us = $&tph1_us"
 echo "tph2_us = $&tph2_us"
 echo "ratio = $&ratio"
+
+* CPU, timepoints and iterations for the CPU table
+rusage all
 .endc
 
 .end

@@ -44,8 +44,10 @@ proc ngrun::run {folder pdk_root} {
     }
     textfile::write [file join $folder .spiceinit] "[join $init \n]\n"
 
+    # The shell's times line gives ngspice's CPU in cpu.txt, also for a run
+    # that stops before its rusage line.
     set log [file join $folder run.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
+    set status [catch {exec sh -c "cd '$folder' && { ngspice -b run.sp > run.log 2>&1; status=\$?; times > cpu.txt; exit \$status; }"}]
     set text [textfile::read $log]
     foreach line [split $text \n] {
         if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
