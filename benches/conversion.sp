@@ -11,8 +11,23 @@ reduced conversion of the whole circuit
 .include benches/whole_circuit.sp
 
 .control
-save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n)
+save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n) v(vdda) v(vddd) vdda#branch vddd#branch
 run
+* CPU, timepoints and iterations for the CPU table
+rusage all
+
+* supply power over the window of benches/power.sp, 20 us to 0.9 ms, so
+* that the stand-in power comes from this run
+meas tran vdda_avg avg vdda#branch from=20u to=0.9m
+meas tran vddd_avg avg vddd#branch from=20u to=0.9m
+meas tran vdda_v avg v(vdda) from=20u to=0.9m
+meas tran vddd_v avg v(vddd) from=20u to=0.9m
+let vdda_mw = -vdda_avg*vdda_v*1e3
+let vddd_mw = -vddd_avg*vddd_v*1e3
+let analog_mw = vdda_mw + vddd_mw
+echo "vdda_mw = $&vdda_mw"
+echo "vddd_mw = $&vddd_mw"
+echo "analog_mw = $&analog_mw"
 let time = time
 let cmp = v(xdut.cmp_i)
 let s1 = v(xdut.s1)
