@@ -79,10 +79,11 @@ plots: plots-layout
 # Each runs stand-in conversions on the derived cards at typical and leaves
 # its figures in build/records/NAME/spec/values.csv.
 
-RECORDS := $(BUILD)/records
-STANDIN := signoff sim $(CONFIG) standin_conversion --corner tt --samples 0
+RECORDS    := $(BUILD)/records
+STANDIN_AT := signoff sim $(CONFIG) standin_conversion --samples 0 -D standin_with=
+STANDIN    := $(STANDIN_AT) --corner tt
 
-.PHONY: standin sweep cable reltol dcstart fairness
+.PHONY: standin sweep cable reltol dcstart fairness settings trips
 
 # both ends of the range
 standin: all
@@ -99,6 +100,30 @@ cable: all
 # ten times tighter reltol, against the standin record
 reltol: all
 	$(STANDIN) --out $(RECORDS)/reltol --at imbalance=0.02 -D standin_extra="-option reltol=1e-4"
+
+# The decks' simulator setting against a reference with reltol 1e-4 (gear,
+# 50 ns step limit, the default chgtol) at three corners and both ends; tcl/settings.tcl prints
+# both M3 readings of each run and fails where the deck's M3 lies more than
+# 30 ppm FS from the reference's.
+SETTINGS_CORNERS   := tt ss_cold ff_hot
+SETTINGS_CORNERS_LIST := tt,ss_cold,ff_hot
+SETTINGS_REFERENCE := -option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=50n
+
+settings: all
+	$(STANDIN_AT) -j 6 --corner $(SETTINGS_CORNERS_LIST) --at imbalance=-0.02,0.02 --out $(RECORDS)/settings/reference -D standin_extra="$(SETTINGS_REFERENCE)"
+	$(STANDIN_AT) -j 6 --corner $(SETTINGS_CORNERS_LIST) --at imbalance=-0.02,0.02 --out $(RECORDS)/settings/deck
+	tclsh tcl/settings.tcl $(RECORDS)/settings $(SETTINGS_CORNERS)
+
+# The comparator's trip delay on twelve falling ramps (benches/trip_timing.sp)
+# on the decks' setting and on the reference's, at the three corners of the
+# settings record and with a 20 ns step limit beside; each run prints the
+# median delay, its spread and the trips taken early.
+TRIP_AT := signoff sim $(CONFIG) trip_timing --samples 0 --corner $(SETTINGS_CORNERS_LIST)
+
+trips: all
+	$(TRIP_AT) --out $(RECORDS)/trips/deck
+	$(TRIP_AT) --out $(RECORDS)/trips/reference -D standin_extra="$(SETTINGS_REFERENCE)"
+	$(TRIP_AT) --out $(RECORDS)/trips/reference_20n -D standin_extra="-option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=20n"
 
 # design review finding 5: a start from the DC operating point
 dcstart: all

@@ -57,10 +57,5 @@ cout    out 0 10p
 * operating point aids for the switch gate drivers
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
 
-.param tmax = 50n
+.include benches/setting.sp
 .tran 20n {tstop} 0 {tmax}
-
-* Gear, with the LTE tolerance that XSPICE lowers to 1 set back to 7.
-* Trapezoidal integration took two thirds of the time but stopped with
-* 'timestep too small' at ss_cold.
-.options method=gear xtrtol=7
