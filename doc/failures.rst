@@ -128,9 +128,33 @@ at a switching event of the control lines, at a time that changes with every
 setting. A Newton iterate in a PSP103 device runs away to kV, the model
 returns NaN, and ngspice 45 retries every smaller step from that NaN. No
 setting and no circuit change tried here carries the kit's HV cards through a
-frame (athbridge performance). The rows that need a whole run are pending with
-'tool:' reasons, and the same decks run on HV cards derived from the kit's,
-in which the bulk-resistor network follows rfmode as in the LV cards.
+frame (athbridge performance, section 5).
+
+Cause, as far as it is known: the kit's CMOS HV cards (sg13g2_hv_nmos_psp
+and sg13g2_hv_pmos_psp) carry the internal bulk-resistor network (rbulko,
+rwello, rjunso, rjundo) and the gate resistance on every instance since the
+kit split its CMOS and RF simulation libraries (2025-11-19). Before that
+split, from the merge of its PSP parameter files (2023-10-11) on, the one HV
+card multiplied all of them by rfmode, so the network was off for
+rfmode = 0, as it still is in the kit's LV CMOS cards (Tool and kit notes,
+section 5.1). Each HV device with the network on adds its share of runaways.
+A bisection recorded in the Tool and kit notes, section 5.2, and not rerun
+here, on the drawn design
+(extracted core, tt, +2 %, reltol 1e-3, gear, 50 ns step limit) put derived
+HV cards, with the four bulk-network parameters following rfmode, in one
+block at a time and the kit's cards elsewhere: the run stopped at 62.9 us
+(bias), 21.1 (comparator), 12.6 (Iint mirror), 13.1 (level shifters) and
+55.2 (non-overlap drivers), and within the core at 24.1 (OTA and
+integrator), 82.4 (tap matrix), 71.4 (Ci switches) and 37.9 (S1 and S2
+alone), against 46.1 us with the kit's cards everywhere. With the whole core
+on derived cards it passed 300 us, and so did the whole circuit. No single
+block or device class is the cause, and no design change is made for it.
+
+Fix: none in the design. The rows that need a whole run are pending with
+'tool:' reasons, their benches still run on the kit's cards in CI and print
+where they stop, and the same decks run on HV cards derived from the kit's
+(the stand-in), in which the bulk-resistor network follows rfmode as in the
+LV cards.
 
 3.5 Phase times carried the simulator's step
 --------------------------------------------

@@ -429,3 +429,44 @@ scripts' shared preamble moved into tcl/benchenv.tcl), took 3,172 s and gave
 the same figures in both configurations.
 The long runs add up to about 5.5 CPU hours, so a machine with 2 cores
 would take nearly 3 hours, more than the 120 minutes that CI allows.
+
+7. Where the iterations go
+==========================
+
+These runs were started by hand with ngspice on copies of the decks that
+``signoff sim`` wrote for the stand-in conversion, on this machine with 8 to
+14 runs sharing its 8 cores, so their CPU seconds are up to 2.6 times those
+of a lightly loaded machine (the same tt, +2 % conversion took 718 s in the
+CI run of commit 4f2b441 and 1,848 s here, in the same 375,269 iterations).
+Iterations and timepoints do not depend on the load, and the comparisons
+below use them.
+
+On the first 200 us of the tt, +2 % conversion (reset, start and the first
+25 intervals), with the decks' setting of the time (gear, reltol 1e-3, xtrtol
+7, 50 ns step limit):
+
+- Evaluating the devices takes 91 % of the analysis time (matrix load 149 s
+  of 164 s in a 100 us run), factoring 5 % and solving 1.4 %. A sparse
+  solver of another kind would save little; only fewer iterations do.
+- 11,985 accepted and 4,045 rejected timepoints, 80,096 iterations. The step
+  limit alone would give 4,000 timepoints. The other two thirds follow the
+  switching events of the control lines: each sequencer output edge is
+  followed by two or three clusters of sharp edges (the buffer and shifter at
+  once, the non-overlap driver's delayed side about 100 ns later), each of
+  which takes the step down to about 40 ps and back up over 25 to 35 steps.
+  Counted from the saved control lines, a DOWN and S edge together cost 116
+  timepoints beyond the step limit's, an S edge alone 87, DOWN with UP 72, UP
+  alone 46 and an OUT edge 31.
+- The rejected timepoints are truncation-error rejections, not Newton
+  failures: itl4 = 30 and itl4 = 100 gave the same 80,096 iterations.
+- Trapezoidal integration took 41,649 iterations (7,792 accepted, 1,345
+  rejected), but it stopped again with 'timestep too small' at ss_cold, -2 %,
+  at 52.1 us (athbridge failures, section 3.6), so it is not used.
+- The truncation-error tolerance of a node is reltol times the larger of its
+  charge and chgtol (1e-14 C by default), times trtol. The small nodes of the
+  logic cells, the shifters' latches and the non-overlap drivers carry a few
+  fC, so chgtol sets their tolerance, while the nodes whose charge forms the
+  conversion (the sampling capacitors, X, VG, Cint, the bus and the bridge
+  lines with their cable) carry pC to hundreds of pC and are held to reltol
+  of their charge. Raising chgtol to 1e-13 C cut the iterations to 51,810,
+  and to 1e-12 C to 29,610 (5,633 accepted, 606 rejected).

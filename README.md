@@ -10,11 +10,23 @@ integrating current, the capacitor values, the offset charge and the
 comparator delay cancel. Full scale is the M3 span of 1.28 over a +/-2 %
 bridge imbalance.
 
-## 1. Datasheet
+## 1. Block diagram
 
-The block diagram, pins, electrical characteristics, typical curves,
-interval timing, front-end model and porting note are in the athbridge
-datasheet (doc/datasheet.rst).
+The drawn core holds the divider, the tap matrix, the sampling capacitors
+with their switches and the integrator. Every other block is a schematic.
+
+```
+SENSEP,SENSEN --+                                      VCM -----------+
+INP,INN --------+                                                     |
+VDDA - divider -+- tap_matrix - bus A/B - cap_switches - Ci - X - S2 - VG -+- integrator - VINT - comparator - CMP
+                      ^                      ^    ^                        |   (OTA, Cint)               |
+                      |                      |    +- S1 to VSS       iint_mirror                          |
+                level_shifter x17 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
+                      |                                     ^        |
+                nonoverlap (S1/S2, UP/DOWN)           CLK, RST_N,    +--> OUT (10 pF)
+                                                      EN, FAST
+IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
+```
 
 ## 2. Results
 
@@ -27,7 +39,7 @@ matrix, sampling capacitors, their switches and the integrator) is drawn, and
 the whole-circuit runs and the model's block simulations use its extracted
 netlist with the other blocks as schematics. The block benches simulate
 schematics. "Kit" marks the kit's model cards, "stand-in" the derived HV
-cards of section 3. Unmet rows are listed in signoff/pending with their
+cards of section 4. Unmet rows are listed in signoff/pending with their
 reasons.
 
 | row | limit | figure | source, cards | run that made it |
@@ -88,13 +100,27 @@ are not counted.
 Block figures that no row holds are in athbridge block data, and the CPU time
 and accuracy of the long runs in athbridge performance.
 
-## 3. Whole-circuit runs and their stand-in
+## 3. Datasheet
+
+The pins, electrical characteristics, typical curves, interval timing,
+front-end model and porting note are in the athbridge datasheet
+(doc/datasheet.rst).
+
+## 4. Whole-circuit runs and their stand-in
 
 On the kit's model cards, the whole-circuit transient stops with 'timestep
 too small' long before a frame ends, at every corner and in every mismatch
-sample (between 4 us and 250 us of the 1.0 ms needed). A Newton iterate in a
+sample (between 4 us and 261 us of the 1.0 ms needed). A Newton iterate in a
 PSP103 device runs away to kV, the model returns NaN, and ngspice 45 retries
-every smaller step from that NaN. The rows that need a whole run are
+every smaller step from that NaN. The kit's CMOS HV cards carry the internal
+bulk-resistor network (rbulko, rwello, rjunso, rjundo) on every instance
+since the kit split its CMOS and RF libraries (2025-11-19); before that split,
+and in the kit's LV CMOS cards today, the network follows rfmode and is off.
+A bisection recorded in the Tool and kit notes, section 5.2 (not rerun here),
+put derived HV cards in one block at a time with the kit's elsewhere: the run
+at tt, +2 % still stopped, at 12.6 to 82.4 us, whichever block or core part
+it was, and only the whole set carried it through, so no single block is the
+cause (athbridge failures, section 3.4). The rows that need a whole run are
 therefore open because of the simulator and the kit's HV cards:
 function_tt, function, reduced_m3_error, mismatch_m3_error, power and
 model_agreement, whose transistor run is the same conversion. They
@@ -126,14 +152,14 @@ before the trip that moves OUT, because the simulator can step across the
 comparator's flip by up to the step limit. The figure read from OUT itself
 is printed as m3_out_error_ppm (athbridge performance, section 3).
 
-## 4. Use
+## 5. Use
 
 The test command and the records outside CI are make targets:
 
 | command | what it does |
 |---|---|
 | `make check` | the test command: builds the sequencer library, the derived cards and the drawn core, runs the Tcl and RTL tests, then `signoff run` whole on signoff/athbridge.toml and signoff/core.toml |
-| `make conversion` | the reduced conversion on the kit's cards at typical, imbalance -2 % and +2 %; it stops as section 3 says |
+| `make conversion` | the reduced conversion on the kit's cards at typical, imbalance -2 % and +2 %; it stops as section 4 says |
 | `make standin` | the same conversion on the derived cards, printing Tph1, Tph2, Tph3, M3 and its error |
 | `make sweep` | the stand-in at typical at five imbalances from -2 % to +2 % |
 | `make cable` | the stand-in at typical with 10 pF of cable against the rows' 100 pF |
@@ -148,7 +174,7 @@ The test command and the records outside CI are make targets:
 `make check` is also what CI runs, through `.ci/run`. Each record leaves its
 figures in build/records/NAME/spec/values.csv.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and
 is not part of this repository. It judges every row of the locked limits in
@@ -161,7 +187,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
 listed in signoff/pending with a reason, so CI passes but nothing is signed
 off.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | folder | contents |
 |---|---|
@@ -176,7 +202,7 @@ off.
 | signoff/ | the sign-off configurations of the whole IP and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design review, failures, block data, performance, layout and crossing records, with the charts in doc/plots |
 
-## 7. Tools
+## 8. Tools
 
 ngspice 45 with d_cosim and Verilator (`ngspice vlnggen`), Icarus Verilog,
 Yosys with read_slang, OpenROAD-flow-scripts, tclsh with tcltest, KLayout
