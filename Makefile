@@ -80,7 +80,7 @@ plots: plots-layout
 # its figures in build/records/NAME/spec/values.csv.
 
 RECORDS    := $(BUILD)/records
-STANDIN_AT := signoff sim $(CONFIG) standin_conversion --samples 0 -D standin_with=
+STANDIN_AT := signoff sim $(CONFIG) standin_record --samples 0
 STANDIN    := $(STANDIN_AT) --corner tt
 
 .PHONY: standin sweep cable reltol dcstart fairness settings trips
@@ -157,7 +157,7 @@ crossings: all
 	  done; \
 	done
 	pids=""; for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSINGS) standin_conversion --corner $$corner --samples 0 --at imbalance=-0.02,0.02 --out $(RECORDS)/crossings/standin_conversion_$$corner & \
+	  signoff sim $(CROSSINGS) standin_record --corner $$corner --samples 0 --at imbalance=-0.02,0.02 --out $(RECORDS)/crossings/standin_conversion_$$corner & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status

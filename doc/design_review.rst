@@ -17,7 +17,9 @@ block, with its long runs reproduced, and a second reading of the plan added
 the start from below the threshold. Section 3 holds those findings. No limit
 was eased. The last column names the run or test that covers each fault, and
 section 4 gives the figures seen so far. Section 5 gives the coupling of X
-and VG in the drawn core and its effect on M3.
+and VG in the drawn core and its effect on M3. A review of the drawn core
+and the model added findings 13 to 17; section 6 gives what has been done on
+13, 14 (its simulator part), 15 and 17, and leaves the rest open.
 
 2. Findings
 ===========
@@ -297,3 +299,57 @@ That charge is part of each Ci's own packet, so it acts as a Ci mismatch of
 up to 0.06 %, which the rotation of the pieces cancels. The remaining error
 from the coupling is in the extracted-core conversion (section 4, finding 3).
 
+
+6. Findings on the drawn core and the model
+===========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - CI took 51 to 53 minutes on 8 cores and about 5.5 CPU hours, nearly
+       three hours on a machine with two cores against CI's 120 minutes.
+     - serious
+     - chgtol 1e-12 C in the decks' setting, so that the fC nodes of the
+       control lines no longer set the step (108,000 to 149,000 iterations
+       a conversion against 370,000 to 442,000); the stand-in power and the
+       model's difference come from the stand-in conversion's own run, and
+       the sequencer's windows on transistors run once, after the tt, +2 %
+       conversion.
+     - the CI run under ``taskset -c 0,1`` (athbridge performance,
+       section 6)
+   * - 14
+     - At ff_hot, -2 % the stand-in read 111.8 ppm FS on the decks' setting
+       and 1.3 at reltol 1e-4, so the largest figures were the
+       simulator's.
+     - serious
+     - The decks' setting is judged against a reference with reltol 1e-4
+       and the default chgtol at tt, ss_cold and ff_hot, both ends. The
+       model's part of the finding (the errors that do not cancel in M3
+       and a slip that moves the model) is open.
+     - ``make settings`` (athbridge performance, section 8)
+   * - 15
+     - No single block on derived cards carries the kit-card run through.
+     - tool
+     - None in the design. The pending reasons, athbridge failures,
+       section 3.4 and the README give the kit's history and the
+       bisection.
+     - the kit-card benches in CI, which print where each run stops
+   * - 17
+     - The comparator's delay was short on a few trips of a conversion, by
+       about 50 ns, and OUT's edges carry it.
+     - serious
+     - Not fixed. The trip-timing bench shows trips taken early within the
+       comparator's hysteresis band at every setting tried, the reference
+       included, and a delay that is the same to 0.1 ns on every trip
+       where the run is converged, so the short trips are the simulator's
+       at least in part. The main M3 figure stays the ramp reading, and
+       the OUT reading is printed beside it. Whether any part is the
+       circuit's is open.
+     - ``make trips``; m3_out_error_ppm in every stand-in run

@@ -164,6 +164,8 @@ simulator took one step of up to the step limit across the comparator's
 flip, and OUT followed the end of that step. The post script now reads each
 phase boundary from the integrator ramp before the trip behind the OUT edge
 (athbridge performance, section 3), and still prints the OUT figure.
+Section 3.11 gives the cause found later: trips taken early on the other
+branch of the comparator's hysteresis band.
 
 3.6 Trapezoidal integration stopped at ss_cold
 ----------------------------------------------
@@ -190,6 +192,48 @@ One stand-in run with gear, a 20 ns step limit and reltol 1e-4 stopped with
 'timestep too small' at 122.7 us at tt, and the trapezoidal runs of 3.6
 stopped at ss_cold. The derived cards make the stops rare, not impossible,
 so the stand-in rows fail loudly when a run stops.
+
+3.9 A later .option line did not set trtol
+------------------------------------------
+A run meant to try xtrtol 1 with reltol 1e-3 and chgtol 1e-12 at ff_hot,
+-2 %, gave the same 149,417 iterations and the same M3 as xtrtol 7, and its
+log printed "Override trtol to 7". The option came from benches/standin.tcl
+after the deck's own .options line, which sets xtrtol 7; ngspice keeps the
+first xtrtol, while a later reltol or chgtol does take effect. Fix: a trtol
+trial edits the options line of benches/setting.sp, and the settings record's
+reference overrides only reltol, chgtol, method and the step limit. With the
+line edited (xtrtol 1), the same conversion took 260,280 iterations and read
+488.8 ppm FS from the ramp.
+
+3.10 rusage's elapsed time read as CPU
+--------------------------------------
+The first CPU table took ngspice's "Total elapsed time" of ``rusage all`` as
+CPU time. It is wall time: a deck with a 2 s shell sleep after its analysis
+printed 2.1 s of it against 0.08 s of CPU. Fix: tcl/ngrun.tcl writes the
+shell's ``times`` after every run into cpu.txt, and tcl/cputable.tcl marks a
+figure taken from rusage (a deck that signoff runs itself) with a trailing w.
+
+3.11 The comparator's trips taken early on the other branch
+-----------------------------------------------------------
+With chgtol 1e-12 C, M3 read from OUT's edges moved by hundreds of ppm FS
+between settings (355 to 977 ppm FS at reltol 1e-3, 523 and 1,167 at reltol
+1e-4), while the ramp reading stayed within 8 ppm FS of the reference's.
+Cause: the comparator's 5 mV hysteresis band holds two solutions while VINT
+falls through it, and on a long step Newton can settle on the tripped one,
+so the trip comes up to one step before the comparator's own delay. The
+trip-timing bench (benches/trip_timing.sp, twelve falls at 85 mV/us) shows
+it on every setting: 5 of 12 trips early at the decks' setting, 2 of 12 at
+the reltol 1e-4 reference at ss_cold, 5 of 12 with a 20 ns step limit at
+ff_hot. On the bench and on a copy of it run by hand, neither 1 nF probes
+on ideal copies of the comparator's nodes, nor abstol, vntol or trtol, nor
+a step limit down to 5 ns made the twelve delays agree at chgtol 1e-12. An
+early trip inside a phase is made up by the next interval, but one that
+ends a phase moves an OUT edge by its whole error. Fix: the main M3 figure
+is read from the integrator ramp, whose boundaries do not depend on when the
+trip came, and M3 from OUT's edges is printed beside it as
+m3_out_error_ppm. The reference's own OUT reading at ss_cold, +2 % (277.8
+against 6.9 ppm FS from the ramp) is the same effect. The comparator itself
+is unchanged; how to make the simulated trip follow the circuit is open.
 
 4. Drawn core
 =============

@@ -212,7 +212,9 @@ ramp: the trip behind each OUT edge, and before it the instant where Vint
 fell through a level 5 mV above its median trip level. In silicon this reads
 every boundary earlier by the comparator delay, which is the same at every
 trip and cancels in M3. The figure from the OUT edges is still printed, as
-``m3_out_error_ppm``. In the runs of section 2 with the final start, the M3
+``m3_out_error_ppm``. Section 8 finds a larger cause of the OUT reading's
+errors than the step across the flip: trips taken early, within the
+comparator's hysteresis band. In the runs of section 2 with the final start, the M3
 error from the ramp lay between 3 and 51 ppm FS, except three runs at 206 to
 232 ppm FS (gear at 20 ns at ff_hot, and trap at ss_cold with xmu 0.45 or the
 gate-driven shifter), against 9 to 587 ppm FS from OUT. At ff_hot, +2 %, the
@@ -470,3 +472,188 @@ On the first 200 us of the tt, +2 % conversion (reset, start and the first
   lines with their cable) carry pC to hundreds of pC and are held to reltol
   of their charge. Raising chgtol to 1e-13 C cut the iterations to 51,810,
   and to 1e-12 C to 29,610 (5,633 accepted, 606 rejected).
+- The same change over whole conversions (gear, reltol 1e-3, xtrtol 7,
+  50 ns, chgtol 1e-12 C) took 108,261 to 149,417 iterations at tt, ss_cold
+  and ff_hot, both ends (section 8), against 370,769 to 441,690 with the
+  default chgtol in the CI run of commit 4f2b441 (section 1). That is the
+  setting of the decks now, in benches/setting.sp. No block was changed for
+  it.
+
+The other settings tried on whole conversions, each by ``signoff sim`` on a
+copy of the tree with the options line of the decks edited (iterations from
+rusage, CPU from the shell's times with 8 to 10 runs sharing the 8 cores; M3
+errors in ppm FS, read from the integrator ramp and from OUT's edges):
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting (gear, 50 ns unless named)
+     - corner, imbalance
+     - iterations
+     - CPU (s)
+     - M3 error, ramp / OUT
+   * - reltol 1e-4, chgtol 1e-12
+     - tt, -2 % and +2 %
+     - 315,998 and 301,068
+     - 661 and 631
+     - 321.9 / 1,167.0 and 51.8 / 523.4
+   * - reltol 1e-4, chgtol 1e-11
+     - ff_hot, -2 %
+     - 163,726
+     - 283
+     - 10.9 / 688.2
+   * - reltol 1e-3, chgtol 1e-12, xtrtol 1
+     - ff_hot, -2 %
+     - 260,280
+     - 458
+     - 488.8 / 2,576.7
+   * - reltol 1e-3, chgtol 1e-12, 1 nF probe on an ideal copy of CMP_I
+     - ff_hot, -2 %
+     - 181,170
+     - 388
+     - 7.3 / 1,855.9
+   * - reltol 1e-4, chgtol 1e-11, the same probe
+     - ff_hot, -2 %
+     - 238,836
+     - 505
+     - 8.2 / 358.8
+   * - reltol 1e-3, chgtol 1e-12, probes on N1, O2 and CMP_A
+     - tt, -2 % and +2 %
+     - 213,998 and 199,923
+     - 461 and 430
+     - 7.9 / 375.6 and 4.5 / 56.0
+   * - reltol 1e-4, chgtol 1e-12, the same probes
+     - tt, -2 % and +2 %
+     - 477,619 and 461,942
+     - 977 and 932
+     - 40.9 / 1,442.0 and 41.1 / 1,236.6
+
+None keeps the OUT reading near the reference's, and the settings that
+tighten only reltol or add probes cost more without helping it. The cause is
+in the comparator's trips (section 8).
+
+8. The settings record
+======================
+
+``make settings`` runs the stand-in conversion at tt, ss_cold and ff_hot,
+both ends, on the decks' setting and on a reference (gear, reltol 1e-4, the
+default chgtol of 1e-14 C, 50 ns step limit, given to benches/standin.tcl as
+-option and -param lines after the deck's own), and tcl/settings.tcl compares
+the two. For this record the reference's six runs were made by the first
+line of ``make settings`` in this tree (six at once, with up to four other
+runs beside them on the 8 cores), and the decks' six by ``signoff sim`` on a
+copy of the tree whose decks held the same options line inline rather than
+through benches/setting.sp. tcl/settings.tcl ran the post script again on
+every run's saved waveforms, so both sides were read by the same script.
+CPU is from the shell's times of each run, under that load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, imbalance
+     - decks' setting: M3 error, ramp / OUT (ppm FS)
+     - reference: ramp / OUT
+     - difference of M3, ramp / OUT
+     - iterations, decks' / reference
+     - CPU (s), decks' / reference
+   * - tt, -2 %
+     - 6.6 / 355.7
+     - 0.4 / 0.8
+     - 6.3 / 354.8
+     - 148,829 / 780,398
+     - 267 / 1,492
+   * - tt, +2 %
+     - 3.9 / 977.3
+     - 2.0 / 0.4
+     - 5.9 / 977.0
+     - 139,288 / 736,793
+     - 256 / 1,409
+   * - ss_cold, -2 %
+     - 1.1 / 584.0
+     - 3.7 / 5.1
+     - 2.5 / 589.1
+     - 113,852 / 722,635
+     - 264 / 1,807
+   * - ss_cold, +2 %
+     - 5.6 / 390.1
+     - 6.9 / 277.8
+     - 1.3 / 112.3
+     - 108,261 / 675,840
+     - 256 / 1,670
+   * - ff_hot, -2 %
+     - 6.8 / 593.4
+     - 1.3 / 3.1
+     - 8.1 / 590.3
+     - 149,417 / 788,338
+     - 270 / 1,504
+   * - ff_hot, +2 %
+     - 0.3 / 406.5
+     - 1.1 / 2.4
+     - 0.8 / 408.8
+     - 142,899 / 743,181
+     - 261 / 1,399
+
+The main figure, M3 read from the integrator ramp, lies within 8.1 ppm FS of
+the reference's at every point, inside the 30 ppm FS asked, at about a fifth
+of the reference's iterations. M3 read from OUT's edges does not: it lies
+355 to 977 ppm FS from the ideal on the decks' setting, and the reference's
+own OUT reading at ss_cold, +2 % is 277.8 ppm FS where its ramp reads 6.9.
+
+The trip-timing bench (benches/trip_timing.sp, ``make trips``) shows why. It
+runs the comparator with its output load and the pin receiver of the top
+level on twelve falls of VINT through VTH at 85 mV/us, each crossing 7.3 ns
+later against the steps than the one before, and prints the delay from VINT
+crossing VTH to CMP_I crossing VDDD/2. The run of ``make trips`` in this
+tree gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corner
+     - median delay (ns)
+     - spread (ns)
+     - trips more than 5 ns early
+     - iterations
+   * - decks' (reltol 1e-3, chgtol 1e-12, 50 ns)
+     - tt, ss_cold, ff_hot
+     - 10.8, 18.1, 15.5
+     - 46.9, 61.4, 42.7
+     - 5, 5, 5
+     - 4,033, 2,571, 3,548
+   * - reference (reltol 1e-4, default chgtol, 50 ns)
+     - tt, ss_cold, ff_hot
+     - 28.11, 29.83, 22.86
+     - 0.13, 44.85, 0.14
+     - 0, 2, 0
+     - 16,335, 14,332, 17,406
+   * - reference at a 20 ns step limit
+     - tt, ss_cold, ff_hot
+     - 28.12, 29.84, 22.78
+     - 0.09, 0.39, 26.21
+     - 0, 0, 5
+     - 17,161, 15,303, 15,478
+
+With the comparator converged, its delay is the same at every fall to
+0.1 ns. The early trips come up to 49 ns before it, within the 59 ns that
+VINT takes to cross the comparator's 5 mV hysteresis band: within the band the
+circuit has two solutions, and on a step of tens of ns Newton can settle on
+the tripped one. At tt the bench gave 36 to 47 ns of spread at reltol 1e-3
+and 3e-4 with chgtol 1e-14, 3e-14 or 1e-13, and at reltol 1e-4 with 3e-14 or
+1e-13; only reltol 1e-4 with the default chgtol gave 0.13 ns there, and that
+setting too takes trips early at ss_cold. Probes of 1 nF on ideal copies of
+N1, N2, O2, H, TAIL, IB, CMP_A, CMP_I and the buffer's inner node left 5 or 6
+trips of 12 early at reltol 1e-3 and 1e-4. On a hand-run copy of the bench,
+abstol 1e-14, vntol 1e-8, reltol 1e-5 and trapezoidal integration (each at
+chgtol 1e-12) left the spread at 42 to 55 ns, and step limits of 20, 10 and 5 ns at reltol 1e-4 and
+chgtol 1e-12 cut it to 17, 11 and 7 ns, with the delays still short.
+
+An early trip inside a phase leaves VINT higher by the charge not yet
+integrated, and the next interval is longer by as much, so the phase time
+stays. An early trip that ends a phase moves that OUT edge by its whole
+error, and M3 from OUT's edges carries it. The ramp reading takes each phase
+boundary where VINT fell through a level 5 mV above its median trip level,
+which does not depend on when the trip came. It is therefore kept as the
+main figure on the decks' setting, and the OUT reading is printed beside it
+(m3_out_error_ppm): the difference of the two is the simulator's here, not
+the circuit's, and making the simulated trip follow the circuit is open.

@@ -60,8 +60,8 @@ set failed 0
 puts [format "%-8s %-10s | %-17s | %-17s | %-17s | %s" corner imbalance \
     "deck ramp / OUT" "reference" "|dM3| ramp / OUT" "CPU deck / reference (s)"]
 foreach corner [lrange $argv 1 end] {
-    set runs [file join $record deck spec standin_conversion]
-    set folders [lsort [glob -nocomplain -directory $runs -type d ${corner}_imbalance_*]]
+    set runs [file join $record deck spec]
+    set folders [lsort [glob -nocomplain -directory $runs -type d */${corner}_imbalance_*]]
     if {![llength $folders]} {
         puts stderr "settings: no runs in $runs"
         exit 1
@@ -69,7 +69,11 @@ foreach corner [lrange $argv 1 end] {
     foreach folder $folders {
         set name [file tail $folder]
         set imbalance [string range $name [string length ${corner}_imbalance_] end]
-        set other [file join $record reference spec standin_conversion $name]
+        set other [lindex [glob -nocomplain -directory [file join $record reference spec] -type d */$name] 0]
+        if {$other eq ""} {
+            puts stderr "settings: no reference run $name in [file join $record reference spec]"
+            exit 1
+        }
         if {[catch {
             set deck [run_figures $folder]
             set reference [run_figures $other]

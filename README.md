@@ -147,10 +147,24 @@ shorter and its spread over four trips falls from 1.8 ns to 1 ps
 (athbridge performance, section 4). A stand-in figure is not a sign-off of the
 locked row it stands in for. Only SIGNOFF PASS is signed off.
 
+The whole-circuit decks share one simulator setting, benches/setting.sp:
+gear, reltol 1e-3, xtrtol 7, a 50 ns step limit and chgtol 1e-12 C, which
+keeps the tolerance of the charges that form the conversion and stops the fC
+nodes of the logic cells, shifters and non-overlap drivers from setting the
+step at every control-line edge. A stand-in conversion takes 108,000 to
+149,000 iterations on it, against 370,000 to 442,000 before (athbridge
+performance, sections 1 and 7). Its main M3 figure lies within 8.1 ppm FS of
+a reference run with reltol 1e-4 and the default chgtol at tt, ss_cold and
+ff_hot, both ends (`make settings`; athbridge performance, section 8).
+
 Each phase boundary of the conversion is read from the integrator ramp just
-before the trip that moves OUT, because the simulator can step across the
-comparator's flip by up to the step limit. The figure read from OUT itself
-is printed as m3_out_error_ppm (athbridge performance, section 3).
+before the trip that moves OUT. The figure read from OUT's edges is printed
+beside it as m3_out_error_ppm, and it is not the main figure: within the
+comparator's 5 mV hysteresis band the simulator takes some trips early, on
+the other solution, at every setting tried, the reltol 1e-4 reference
+included (`make trips`; athbridge failures, section 3.11). An early trip
+that ends a phase moves its OUT edge, while the ramp reading does not depend
+on when the trip came.
 
 ## 5. Use
 
@@ -164,6 +178,8 @@ The test command and the records outside CI are make targets:
 | `make sweep` | the stand-in at typical at five imbalances from -2 % to +2 % |
 | `make cable` | the stand-in at typical with 10 pF of cable against the rows' 100 pF |
 | `make reltol` | the stand-in at typical, +2 %, with reltol 1e-4 |
+| `make settings` | the stand-in at tt, ss_cold and ff_hot, both ends, on the decks' setting and on the reltol 1e-4 reference, compared by tcl/settings.tcl |
+| `make trips` | the comparator's trip delay on twelve falling ramps, on the decks' setting and on the reference |
 | `make dcstart` | the stand-in started from the DC operating point |
 | `make fairness` | the block benches at typical on the kit's and on the derived cards |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.py |
