@@ -112,7 +112,12 @@ Every block works at every crossing and meets its row.
 The stand-in conversion (derived HV cards, the extracted core, imbalance
 -2 % and +2 %) is the shortest bench of the divider, the tap matrix, the
 sampling capacitors and their switches. The table gives its figures at each
-crossing, at the decks' reltol of 1e-3 unless marked.
+crossing on the decks' setting of benches/setting.sp (gear, reltol 1e-3,
+chgtol 1e-12 C, 50 ns step limit), from the run of ``make crossings`` on
+commit a799118 (the bench standin_record, the same run as the stand-in
+conversion without the model and the sequencer's windows). The M3 error is
+the main figure, read from the integrator ramp; the reading from OUT's
+edges is given beside it (athbridge failures, section 3.11).
 
 .. list-table::
    :header-rows: 1
@@ -123,47 +128,53 @@ crossing, at the decks' reltol of 1e-3 unless marked.
      - fast_hot_low
      - slow_mos_fast_passives
      - fast_mos_slow_passives
-   * - M3 error, -2 % (<= 500 ppm FS)
-     - 2.8 at reltol 1e-4; stopped at 815.4 us at 1e-3
-     - 8.9
-     - 22.8
-     - 3.7 at reltol 1e-4; stopped at 80.9 us at 1e-3
-   * - M3 error, +2 % (<= 500 ppm FS)
-     - 3.8
-     - 18.2
-     - 26.2
-     - 3.1 at reltol 1e-4; stopped at 53.4 us at 1e-3
+   * - M3 error, -2 % (<= 500 ppm FS), ramp / OUT
+     - 4.3 / 760.7
+     - 5.0 / 1,482.4
+     - 13.1 / 1,327.7
+     - 0.0 / 685.9
+   * - M3 error, +2 % (<= 500 ppm FS), ramp / OUT
+     - 3.1 / 259.3
+     - 9.9 / 1,408.1
+     - 17.2 / 868.6
+     - 5.3 / 779.1
    * - frame errors (0)
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
    * - lowest X (>= -0.1 V)
-     - -0.019
+     - -0.018
      - -0.022
-     - -0.022
+     - -0.020
      - -0.024
    * - lowest VG (>= 0.1 V)
-     - 0.137
-     - 0.146
-     - 0.150
-     - 0.150
+     - 0.145
+     - 0.180
+     - 0.183
+     - 0.156
 
-Three of the eight runs at reltol 1e-3 stopped with 'timestep too small'
-before the frame ended, each with the step falling to 6.25e-20 s at a node
-inside one of the kit's sg13g2_buf_1 cells that drive the level shifters.
-The stop is the simulator's runaway Newton iterate of the Tool and kit
-notes, section 5, which the derived cards make rare but not impossible
-(athbridge failures, section 3.8). The three runs were made again with
-reltol 1e-4 (``-D standin_extra="-option reltol=1e-4"``) and completed. A
-changed setting only moves such a stop, so this is a record of the circuit
-at those crossings and not a remedy for the simulator. Every run that
-completed meets every row, and the largest M3 error is 26.2 ppm FS.
+All eight runs completed. On the earlier setting (the default chgtol) three
+of the eight stopped with 'timestep too small' at reltol 1e-3, each with the
+step falling to 6.25e-20 s at a node inside one of the kit's sg13g2_buf_1
+cells that drive the level shifters, and completed when made again with
+reltol 1e-4; they then read 2.8, 3.7 and 3.1 ppm FS. The stop is the
+simulator's runaway Newton iterate of the Tool and kit notes, section 5,
+which the derived cards make rare but not impossible (athbridge failures,
+section 3.8), and a changed setting only moves such a stop, so eight runs
+that complete are a record of the circuit at these crossings, not a proof
+that the setting cannot stop. Every run meets every row on its main figure,
+and the largest M3 error is 17.2 ppm FS.
 
 4. Runs
 =======
 
 The block benches were run with ``signoff sim benches/crossings.toml BENCH
 --corner CROSSING --samples 0``, the conversions with ``--at
-imbalance=-0.02,0.02`` as in ``make crossings``, on the tree whose CI run is
-given in athbridge performance, section 6.
+imbalance=-0.02,0.02`` as in ``make crossings``. The whole of ``make
+crossings`` was run again on commit a799118, after the decks' setting
+changed; it gave the integrator's phase margins and the comparator's delays
+and hysteresis of section 2 again to the digits shown (the level-shifter
+and noise figures of that run were not compared), and the conversions of
+section 3. The block decks are the same in the commit whose CI run is given
+in athbridge performance, section 6.

@@ -2,9 +2,9 @@
 .. datasheet.rst  athbridge datasheet
 .. ---------------------------------------------------------------------------
 
-==================
+===================
 athbridge datasheet
-==================
+===================
 
 1. Description
 ==============
@@ -123,12 +123,12 @@ discards the phases that follow a start from a rail.
 The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
-figure comes from the CI run of `.ci/run` on commit 4f2b441, which ran
-`signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted"
+figure comes from the CI run of `.ci/run` on commit f93cc26, on two cores,
+which ran `signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted"
 means the drawn core's extracted netlist with the other blocks as
 schematics. "Stand-in" marks the derived HV
 cards on which the whole-circuit rows are shown while the kit's cards stop
-(README, section 3); a stand-in figure is not a sign-off of the row that it
+(README, section 4); a stand-in figure is not a sign-off of the row that it
 stands in for.
 
 .. list-table::
@@ -154,16 +154,17 @@ stands in for.
      - model, bench model
    * - M3 error, reduced conversion (32 intervals a phase), -2 % and +2 %
      - <= 500 ppm FS
-     - 7.0 and 3.6; 10.0 and 4.4; 111.8 and 7.2 ppm FS
+     - 6.6 and 3.9; 1.2 and 5.6; 6.8 and 0.4 ppm FS
      - tt; ss_cold; ff_hot
-     - extracted, stand-in, bench standin_conversion; on the kit's cards
-       the run stops between 40.6 us and 261.4 us
+     - extracted, stand-in, bench standin_conversion, read from the
+       integrator ramp; on the kit's cards the run stops between 4.4 us
+       and 112.2 us
    * - M3 error, reduced conversion, +2 %, ten mismatch samples
      - <= 500 ppm FS
-     - worst 50.8 ppm FS
+     - worst 5.8 ppm FS
      - tt
      - extracted, stand-in, bench standin_conversion; on the kit's cards
-       the runs stop between 4.4 us and 148.5 us
+       the runs stop between 4.4 us and 24.1 us
    * - frame errors of the reduced conversion
      - 0
      - 0
@@ -171,10 +172,11 @@ stands in for.
      - extracted, stand-in, bench standin_conversion
    * - model against transistors, M3 of the reduced conversion, -2 % and +2 %
      - <= 300 ppm FS
-     - 9.1 and 1.3 ppm FS
+     - 8.7 and 1.6 ppm FS
      - tt
-     - model and extracted, stand-in, bench standin_agreement; on the
-       kit's cards the transistor run stops
+     - model and extracted, stand-in, bench standin_conversion (the model
+       runs after the transistor run); on the kit's cards the transistor
+       run stops
    * - integrator phase margin with Cint and the sampling load, S2 closed
        and open
      - >= 55 deg
@@ -194,14 +196,15 @@ stands in for.
      - schematic, bench noise
    * - supply power, divider string included, bridge excluded
      - <= 1.8 mW
-     - 0.936 mW (VDDA 0.930, VDDD buffers and shifters 0.0002, sequencer
+     - 0.936 mW (VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer
        0.0056)
      - tt
      - extracted, stand-in, and the sequencer's gate netlist on the kit's
-       cards, bench standin_power
+       cards, bench standin_conversion at +2 %, over 20 us to 0.9 ms of its
+       own run, with the sequencer's windows run after it
    * - lowest X and lowest VG over the conversion
      - >= -0.1 V, >= 0.1 V
-     - -0.028 V (ff_hot), 0.134 V (ss_cold)
+     - -0.029 V (ff_hot), 0.144 V (tt)
      - all
      - extracted, stand-in, bench standin_conversion
    * - level-shifter outputs beyond the rails

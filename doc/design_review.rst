@@ -181,9 +181,12 @@ the second reading of the plan, in the same form.
 ==============================
 
 The table gives, for each finding, what was run and what it showed. "CI"
-marks the CI run of ``.ci/run`` on the commit that drew the core, in which
-the whole-circuit runs simulate the extracted core, and the records of ``make
-cable`` and ``make dcstart`` were made on the same tree. "Stand-in" marks a run on the derived HV cards, "kit" one on the
+marks the CI run of ``.ci/run`` on commit f93cc26 on two cores (athbridge
+performance, section 6), in which the whole-circuit runs simulate the
+extracted core. The record of ``make cable`` was made on commit a799118,
+whose decks are the same, and the record of ``make dcstart`` on the commit
+that drew the core, with the decks' earlier setting (the default chgtol);
+it was not made again. "Stand-in" marks a run on the derived HV cards, "kit" one on the
 kit's cards.
 
 .. list-table::
@@ -197,13 +200,14 @@ kit's cards.
      - stand-in conversion at every corner, both ends, cable 100 pF (CI);
        ``make cable``, tt with 10 pF
      - INP residual at S1 opening and INN residual at S2 opening within
-       0.16 uV at every corner (CI, stand-in, extracted core). With 10 pF of
-       cable (``make cable``, extracted core) the M3 error was 8.6 ppm FS at
-       -2 % and 17.6 ppm FS at +2 %, against 7.0 and 3.6 ppm FS with 100 pF,
-       a difference of 1.6 and 14.0 ppm FS.
+       0.35 uV at every corner (CI, stand-in, extracted core). With 10 pF of
+       cable (``make cable``, extracted core) the M3 error was 7.9 ppm FS at
+       -2 % and 0.4 ppm FS at +2 %, against 6.6 and 3.9 ppm FS with 100 pF,
+       a difference of 1.3 and 3.5 ppm FS; the residuals were 2.2 uV (INP)
+       and 0.9 uV (INN) there.
    * - 2
      - lowest X and VG in the stand-in runs (CI)
-     - lowest X -0.028 V (ff_hot) and lowest VG 0.134 V (ss_cold). The
+     - lowest X -0.029 V (ff_hot) and lowest VG 0.144 V (tt). The
        ballast on X lowers VG at S2 closing from about 0.2 V, since the
        charge sharing now takes a larger C_X from 0 V.
    * - 3
@@ -211,13 +215,14 @@ kit's cards.
        the extracted core (CI)
      - no coupling from X or VG to P0 to P8, SEL1 to SEL4, UP, DN, their
        complements or the buses; S1 and S2 couple 0.08 to 0.14 fF at their own
-       switches (section 5). The extracted-core conversion gives 7.0 and
-       3.6 ppm FS at tt, and 111.8 ppm FS at worst (ff_hot, -2 %).
+       switches (section 5). The extracted-core conversion gives 6.6 and
+       3.9 ppm FS at tt, and 6.8 ppm FS at worst (ff_hot, -2 %).
    * - 4
      - CPU figures of the stand-in (CI), in athbridge performance
-     - 12.0 to 12.7 minutes a conversion on one core at tt, 12.1 to 12.7 at
-       ff_hot and 16.8 to 17.6 at ss_cold, with gear, so the budget of 10
-       minutes is not met. CI took 2,432 s on 8 cores.
+     - with chgtol 1e-12 C, 4.1 to 4.5 minutes a conversion on one core at
+       tt, 4.0 to 4.2 at ff_hot and 4.0 to 4.3 at ss_cold, with gear, within
+       the budget of 10 minutes; CI took 2,955 s on two cores (finding
+       13).
    * - 5
      - tests/sequencer_tb.sv, nine cases (CI); ``make dcstart``
      - all nine pass. From the DC operating point (stand-in, tt, +2 %,
@@ -230,9 +235,9 @@ kit's cards.
    * - 8
      - conversion and power benches on the kit's cards (CI); the stand-in
        rows (CI)
-     - on the kit's cards every run stops, at 40.6 us and 46.1 us at tt,
-       between 61.6 us and 261.4 us at ss_cold and ff_hot, and between
-       4.4 us and 148.5 us in the ten mismatch samples. Every stand-in run
+     - on the kit's cards every run stops, at 7.2 us and 4.4 us at tt,
+       between 52.1 us and 112.2 us at ss_cold and ff_hot, and between
+       4.4 us and 24.1 us in the ten mismatch samples. Every stand-in run
        completed.
    * - 9
      - level_shifter bench, row shifter_rails (CI); fault
@@ -243,10 +248,11 @@ kit's cards.
      - row startup_frame (CI, stand-in, tt, +2 %)
      - the dumps followed back to back from the low rail until Vint passed
        VTH, and the signal, reference and offset phases that followed
-       decoded with no frame error and an M3 error of 14.3 ppm FS.
+       decoded with no frame error and an M3 error of 2.6 ppm FS. Vint fell
+       to -0.35 V during the start (finding 16, open).
    * - 12
      - rows standin_x_floor and standin_function (CI)
-     - lowest X -0.017 to -0.028 V at every corner, against -0.41 V before
+     - lowest X -0.017 to -0.029 V at every corner, against -0.41 V before
        the fix. No frame error at any corner, both ends.
 
 5. Coupling to X and VG in the drawn core
@@ -322,8 +328,8 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
        model's difference come from the stand-in conversion's own run, and
        the sequencer's windows on transistors run once, after the tt, +2 %
        conversion.
-     - the CI run under ``taskset -c 0,1`` (athbridge performance,
-       section 6)
+     - the CI run held to two cores with taskset: 2,955 s (athbridge
+       performance, section 6)
    * - 14
      - At ff_hot, -2 % the stand-in read 111.8 ppm FS on the decks' setting
        and 1.3 at reltol 1e-4, so the largest figures were the

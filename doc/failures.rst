@@ -42,7 +42,7 @@ small' at its switching events. The driver now delays only the turn-on of
 each side, with no cross-coupling, and the dead time is 25 ns.
 
 1.6 Level shifter outputs beyond the rails
------------------------------------------
+------------------------------------------
 The pull-downs were driven at the gate. When a pull-down was released, its
 gate fell in 0.1 to 0.3 ns from the kit inverter, and its gate-drain and
 channel charge went onto an output that neither device held at that moment.
@@ -122,7 +122,7 @@ The fixture's excitation parameter had the same name as its voltage source,
 and every bridge node came out as NaN. The parameter is now vbridge.
 
 3.4 Whole-circuit transient stops on the kit's HV cards (open)
--------------------------------------------------------------
+--------------------------------------------------------------
 The reduced conversion of the whole circuit stops with 'timestep too small'
 at a switching event of the control lines, at a time that changes with every
 setting. A Newton iterate in a PSP103 device runs away to kV, the model
@@ -234,6 +234,9 @@ trip came, and M3 from OUT's edges is printed beside it as
 m3_out_error_ppm. The reference's own OUT reading at ss_cold, +2 % (277.8
 against 6.9 ppm FS from the ramp) is the same effect. The comparator itself
 is unchanged; how to make the simulated trip follow the circuit is open.
+Short steps through the band help: breakpoints every 2.5 ns while VINT lies
+near VTH brought the OUT reading within 7 ppm FS of the reference at tt, at
+twice the CPU (athbridge performance, section 8).
 
 4. Drawn core
 =============
@@ -291,7 +294,7 @@ with Cint is 160 ms against the 3 us run, and the bench runs at all three
 corners (7.03 V/us at ff_hot).
 
 5.4 No circuit slip moves the model's M3 error past its limit
---------------------------------------------------------------
+-------------------------------------------------------------
 A planted circuit fault must move a figure of the model past its limit. The
 slips below were tried on the model bench at tt (``signoff sim
 signoff/athbridge.toml model --corner tt`` on a patched copy), against

@@ -19,12 +19,78 @@ devices are drawn in pieces. On the kit's cards the run stops before the
 frame ends (section 5). On the derived HV cards of the stand-in, whose
 bulk-resistor network is off, it completes, with 1,529 equations (1,406 with
 the schematic core). The decks integrate with gear at a 50 ns step limit,
-reltol 1e-3 and xtrtol 7. Every figure below was measured with ngspice 45,
-one thread a run, on this machine's 8 cores (AMD EPYC), with 5 to 8 runs
-sharing them.
+reltol 1e-3 and xtrtol 7, and since commit fb651f3 with chgtol 1e-12 C
+(benches/setting.sp; section 7 gives why). Every figure below was measured
+with ngspice 45, one thread a run, on this machine (AMD EPYC, 8 cores).
 
-The table gives the cost of the stand-in conversions in the CI run of
-section 6, from ngspice's ``rusage all``, with no more runs than cores.
+The first table gives the cost of the stand-in conversions after that
+change, in the final CI run of section 6 (commit f93cc26, held to two cores
+with taskset, two runs at a time), from the shell's times of each run
+(tcl/ngrun.tcl writes it to cpu.txt) and ngspice's ``rusage all``
+(``tclsh tcl/cputable.tcl build/signoff/athbridge`` in that clone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, imbalance
+     - accepted timepoints
+     - rejected timepoints
+     - iterations
+     - CPU (s)
+   * - tt, -2 %
+     - 28,139
+     - 2,984
+     - 148,829
+     - 268.0
+   * - tt, +2 %
+     - 27,561
+     - 2,758
+     - 139,288
+     - 246.9
+   * - ss_cold, -2 %
+     - 26,875
+     - 2,586
+     - 113,852
+     - 255.5
+   * - ss_cold, +2 %
+     - 26,361
+     - 2,397
+     - 108,261
+     - 238.6
+   * - ff_hot, -2 %
+     - 28,590
+     - 3,787
+     - 149,417
+     - 250.1
+   * - ff_hot, +2 %
+     - 28,213
+     - 3,568
+     - 142,899
+     - 242.3
+   * - tt, +2 %, ten mismatch samples
+     - 27,230 to 28,209
+     - 2,660 to 3,142
+     - 127,988 to 156,806
+     - 221.6 to 264.6
+   * - start-up run (RST_N low for 20 us, tt, +2 %)
+     - 33,121
+     - 3,319
+     - 165,808
+     - 271.9
+
+One conversion takes 4.1 to 4.5 minutes of CPU at tt, 4.0 to 4.3 at ss_cold
+and 4.0 to 4.2 at ff_hot, against the 6 minutes at tt and 8 at ss_cold
+asked, and against 12.0 to 12.7, 16.8 to 17.6 and 12.1 to 12.7 minutes
+before (the second table). An iteration costs 1.7 to 2.2 ms, or 3.5 to
+4.8 us a MOS device, and a timepoint 3.9 to 4.8 iterations, counting the
+rejected ones. The circuit is the same: no block, bench window or
+post-script rule changed with the setting, and the decoded frames and the
+main M3 figures agree with the reference of section 8.
+
+The second table gives the cost before the change, in the CI run of commit
+4f2b441 on 8 cores, with no more runs than cores, from ngspice's ``rusage
+all`` (whose elapsed time is wall time; with no more runs than cores it is
+close to the CPU time).
 
 .. list-table::
    :header-rows: 1
@@ -70,14 +136,14 @@ section 6, from ngspice's ``rusage all``, with no more runs than cores.
      - 368,176 to 404,180
      - 651 to 774
 
-Each run needs about 5 iterations a timepoint, counting the rejected ones,
-and an iteration costs about 1.9 ms, or 4.0 us a MOS device. The power run
+Each run needed about 5 iterations a timepoint, counting the rejected ones,
+and an iteration cost about 1.9 ms, or 4.0 us a MOS device. The power run
 took 604 s and the start-up run 798 s.
 
-The budget of 10 minutes a conversion on one core is not met: tt takes 12.0
-to 12.7 minutes, ff_hot 12.1 to 12.7 and ss_cold 16.8 to 17.6. The schematic
-core took 10.3 to 10.9 minutes at tt, so the extracted wiring adds about
-15 %. Trapezoidal
+The budget of 10 minutes a conversion on one core was not met then: tt took
+12.0 to 12.7 minutes, ff_hot 12.1 to 12.7 and ss_cold 16.8 to 17.6. The
+schematic core took 10.3 to 10.9 minutes at tt, so the extracted wiring adds
+about 15 %. Trapezoidal
 integration at a 20 ns step limit took two thirds of gear's time, but
 stopped at ss_cold (section 2), and the clock costs nothing measurable: with
 the sequencer held in reset, 100 us took 2,019 timepoints with the 4 MHz clock
@@ -379,10 +445,11 @@ and with gear at a 50 ns limit (562 s), and stopped at 206 us with gear at a
 5.2 The current netlist
 -----------------------
 
-The conversion and power benches run on the kit's cards in every ``signoff
-run``, with the decks' setting (gear, 50 ns, reltol 1e-3). The table gives
-where each run of the CI run of section 6, with the extracted core, stopped
-with 'timestep too small'. The device in which the runaway started was not
+The conversion, power and agreement benches run on the kit's cards in every
+``signoff run``, through benches/standin.tcl with -kit, with the decks'
+setting (benches/setting.sp). The table gives where each run of the final
+CI run of section 6 (commit f93cc26, extracted core) stopped with 'timestep
+too small', and its CPU. The device in which the runaway started was not
 traced in these runs.
 
 .. list-table::
@@ -390,47 +457,138 @@ traced in these runs.
 
    * - run
      - stopped at
+     - CPU (s)
    * - conversion tt, -2 % and +2 %
-     - 40.6 us and 46.1 us
+     - 7.2 us and 4.4 us
+     - 7.1 and 5.8
    * - conversion ss_cold, -2 % and +2 %
-     - 61.6 us and 127.2 us
+     - 52.1 us and 63.9 us
+     - 26.9 and 32.7
    * - conversion ff_hot, -2 % and +2 %
-     - 261.4 us and 244.9 us
+     - 112.2 us and 95.6 us
+     - 42.3 and 36.4
    * - conversion tt, +2 %, mismatch samples 1 to 10
-     - 148.5, 21.1, 20.9, 4.4, 12.9, 47.2, 7.1, 122.9, 111.6 and 15.4 us
+     - 24.1, 15.7, 20.9, 7.6, 15.2, 4.4, 7.2, 4.6, 6.9 and 7.2 us
+     - 5.3 to 11.4, 79.2 in all
    * - power tt
-     - 46.1 us
+     - 4.4 us
+     - 5.0
+   * - agreement tt, -2 % and +2 % (the model does not run after a stop)
+     - 7.2 us and 4.4 us
+     - 6.5 and 5.0
 
-With the schematic core the same runs stopped between 4.4 us and 249.9 us,
-and on the first netlist between 10.5 us and 609.6 us. A
-stop time says little about the circuit, since a shunt of 1 fS moved it by
-hundreds of microseconds (Tool and kit notes, section 5).
+On the earlier setting (the default chgtol, CI run of commit 4f2b441) the
+same runs stopped at 40.6 us and 46.1 us at tt, 61.6 us and 127.2 us at
+ss_cold, 261.4 us and 244.9 us at ff_hot, between 4.4 us and 148.5 us in the
+mismatch samples, and at 46.1 us in the power run. With the schematic core
+they had stopped between 4.4 us and 249.9 us, and on the first netlist
+between 10.5 us and 609.6 us. A stop time says little about the circuit,
+since a shunt of 1 fS moved it by hundreds of microseconds (Tool and kit
+notes, section 5).
+
+The budget counts the kit-card runs at their present stop times with a
+margin: the 21 runs took 246.9 s of CPU in all, and the budget of section 6
+holds 1,200 s for them, enough for every run to go about five times as far
+as it does now. A run that passed its frame would take about one stand-in
+conversion (4 to 5 minutes), but then its locked row would be met and the
+stand-in runs that stand in for it would retire, so the sum would not grow.
 
 6. CI
 =====
 
-``.ci/run`` was run in a fresh clone of commit 4f2b441, with a copy of the
-shared documents beside it (so that signoff's lock check compared the locked
-limits, and passed) and an empty HOME, on 8 cores. It passed in 3,047 s of
-wall time, 2,956 s of it in the spec group of ``signoff run
-signoff/athbridge.toml``, 66 s in its faults group and under a minute in
-``signoff run signoff/core.toml``. It ended SIGNOFF OPEN for athbridge, with
-the six 'tool:' rows and the uncaught fault strong_iint_mirror open and
-every other row met, and SIGNOFF PASS for the core.
+6.1 The run on two cores
+------------------------
 
-The long runs set the time. The 18 stand-in conversions take 11 to 18
-minutes each as before. The two runs of standin_agreement add a stand-in
-conversion each (about 12 minutes), and standin_power now takes about 22
-minutes, of which 697 s are the three windows of the sequencer on
-transistors (220 to 239 s of ngspice analysis each). The model bench takes
-39 to 50 s at each corner, with its four block simulations and nine full
-conversions on the model. The 30-minute aim is missed by 21 minutes, and the run stays
-within 60. The earlier run on the commit that drew the core took 2,432 s.
-A second run, on 33b0e95 (the same circuits and benches, with the bench
-scripts' shared preamble moved into tcl/benchenv.tcl), took 3,172 s and gave
-the same figures in both configurations.
-The long runs add up to about 5.5 CPU hours, so a machine with 2 cores
-would take nearly 3 hours, more than the 120 minutes that CI allows.
+``.ci/run`` was run in a fresh clone of commit f93cc26, with a copy of the
+shared documents beside it (so that signoff's lock check compared the locked
+limits, and passed) and an empty HOME, held to two cores with ``taskset -c
+2,3`` on this 8-core machine while other work ran on cores 4 to 7. It exited
+0 in 2,955 s of wall time (49.3 minutes, within the 110 asked): 2,823 s in
+the spec group of ``signoff run signoff/athbridge.toml`` (which used two
+cores, as many as it was given), 101 s in its faults group, under a minute
+in ``signoff run signoff/core.toml``, and the rest in the build and the Tcl
+and RTL tests (121 Tcl cases and 12 sequencer cases passed). It ended
+SIGNOFF OPEN for athbridge, with the six 'tool:' rows and the uncaught fault
+strong_iint_mirror open, as before, and every other row met, and SIGNOFF
+PASS for the core; signoff/pending gained no row. An earlier run of the same
+circuits and benches on commit 89d4f0b, held with ``taskset -c 0,1``, took
+3,084 s and gave the same figures for every row.
+
+The table gives the CPU of that run bench by bench, from
+``tclsh tcl/cputable.tcl build/signoff/athbridge`` in the clone (every
+ngspice run; the block benches that signoff runs itself give rusage's
+elapsed time, which on an unshared core is their CPU), and for the command
+benches whose time is not in ngspice, the wall time of their run folder.
+The figures before are those of the CI run of commit 4f2b441 on 8 cores
+(sections 1 and 5 and the earlier version of this section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU after (s)
+     - before
+   * - standin_conversion, six corner runs
+     - 6
+     - 1,501
+     - 5,027 s (718 to 1,054 a run)
+   * - standin_conversion, mismatch samples
+     - 10
+     - 2,347
+     - 651 to 774 s a run
+   * - the model after six corner runs
+     - 6 times 4 block simulations and a reduced conversion
+     - 160 of ngspice, about 27 s of wall a run in all
+     - in standin_agreement: two more stand-in conversions, about 12
+       minutes each
+   * - the sequencer's windows on transistors, after tt, +2 %
+     - 3
+     - 672
+     - 697 s, in standin_power, which also ran a conversion of 604 s
+   * - standin_startup
+     - 1
+     - 272
+     - 798 s
+   * - conversion, power, agreement on the kit's cards
+     - 21
+     - 247
+     - not measured; the runs went 4 to 261 us before stopping
+   * - model (block simulations and nine full conversions a corner)
+     - 3
+     - 83 of ngspice, 123 of wall
+     - 39 to 50 s a corner
+   * - flow, sequencer, integrator, noise, level_shifter
+     - 9
+     - 79 of wall (flow), 3 (sequencer), 50 of ngspice (the block benches)
+     - about the same
+   * - all ngspice runs
+     - every one above
+     - 5,332 (1.5 CPU hours)
+     - about 5.5 CPU hours for the long runs
+
+One stand-in conversion took 4.1 to 4.5 CPU minutes at tt, 4.0 to 4.3 at
+ss_cold and 4.0 to 4.2 at ff_hot (section 1). The stand-in power and the
+model's difference need no whole-circuit run of their own any more, so no
+whole circuit runs twice: the corner runs, the mismatch samples, the
+start-up run (RST_N held low, a longer frame) and the kit-card runs are each
+one run. The sequencer's windows are now the largest single item after the
+conversions, 672 s at one corner; they were not made cheaper.
+
+6.2 The budget on two cores
+---------------------------
+
+On two cores the run took 49.3 minutes. The budget that holds it within 110
+minutes, counted in CPU seconds with margin: 16 stand-in conversions of at
+most 300 s (4,800), the start-up run (300), the model after six of them
+(200), the sequencer's windows (750), the kit-card runs at five times their
+present length (1,200, section 5.2), the model bench (150), the flow, the
+block benches and the sequencer (200), the faults (200) and the build and
+tests (400): 8,200 CPU s, or 68 minutes on two cores with nothing else
+running. The slowest single chain, one conversion followed by the
+sequencer's windows, takes about 15 minutes, so the two cores stay busy.
+The CI run of commit 4f2b441 took 3,047 s on 8 cores and about 5.5 CPU
+hours, which would have been nearly 3 hours on two.
 
 7. Where the iterations go
 ==========================
@@ -657,3 +815,39 @@ which does not depend on when the trip came. It is therefore kept as the
 main figure on the decks' setting, and the OUT reading is printed beside it
 (m3_out_error_ppm): the difference of the two is the simulator's here, not
 the circuit's, and making the simulated trip follow the circuit is open.
+
+One more trial shows that the OUT reading follows once the steps are short
+where the trips happen. On a copy of the tree, the decks' setting was kept
+and an XSPICE square-wave source whose frequency follows an ideal copy of
+VINT - VTH was added to the whole-circuit deck, driving a resistor only: at
+200 MHz (a corner every 2.5 ns) while VINT lies within -7 to +9 mV of VTH,
+falling to 1 kHz outside -10 to +12 mV. Its corners are breakpoints, so the
+step stays at 2.5 ns or less through the hysteresis band and the trip. At
+tt it read (tcl/settings.tcl against the same reference):
+
+.. list-table::
+   :header-rows: 1
+
+   * - imbalance
+     - M3 error, ramp / OUT (ppm FS)
+     - difference from the reference, ramp / OUT
+     - iterations
+     - CPU (s)
+   * - -2 %
+     - 6.9 / 5.7
+     - 6.6 / 6.5
+     - 318,170
+     - 545
+   * - +2 %
+     - 5.0 / 4.0
+     - 7.0 / 4.5
+     - 300,505
+     - 516
+
+The OUT reading then agrees with the reference within 7 ppm FS, at about
+twice the iterations of the decks' setting and over the 6 CPU minutes asked
+at tt (two runs on four cores, beside a CI run on two others). The band is
+set in volts around VTH, so a comparator offset of a few mV in a mismatch
+sample would move the trip out of it. It was run at tt only and is not in
+the decks; it is a lead for making the main figure the OUT reading, which
+stays open (athbridge failures, section 3.11).

@@ -33,8 +33,9 @@ IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
 it. Every figure is from the CI run of `.ci/run` on a fresh clone of commit
-4f2b441, which ran `signoff run` whole on signoff/athbridge.toml and
-signoff/core.toml (athbridge performance, section 6). The core (divider, tap
+f93cc26, held to two cores with taskset, which ran `signoff run` whole on
+signoff/athbridge.toml and signoff/core.toml (athbridge performance,
+section 6). The core (divider, tap
 matrix, sampling capacitors, their switches and the integrator) is drawn, and
 the whole-circuit runs and the model's block simulations use its extracted
 netlist with the other blocks as schematics. The block benches simulate
@@ -53,20 +54,20 @@ reasons.
 | model_m3_error_stretch (stretch) | <= 100 ppm FS | met, as model_m3_error | model | same run |
 | conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 31.9 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
 | model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops as function_tt does | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
-| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 9.1 ppm FS (-2 %), 1.3 (+2 %) | model and extracted core, stand-in | same run, bench standin_agreement |
-| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 40.6 us (-2 %) and 46.1 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
-| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 61.6 us and 261.4 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
+| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 8.7 ppm FS (-2 %), 1.6 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
+| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 7.2 us (-2 %) and 4.4 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
+| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 52.1 us and 112.2 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
 | reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
-| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 148.5 us | extracted core, kit | same run; pending, 'tool:' |
-| power: supply power at typical | <= 1.8 mW | not measured: stops at 46.1 us | extracted core, kit | same run, bench power; pending, 'tool:' |
-| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 7.0 ppm FS (-2 %), 3.6 (+2 %) | extracted core, stand-in | same run, bench standin_conversion |
+| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 24.1 us | extracted core, kit | same run; pending, 'tool:' |
+| power: supply power at typical | <= 1.8 mW | not measured: stops at 4.4 us | extracted core, kit | same run, bench power; pending, 'tool:' |
+| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 6.6 ppm FS (-2 %), 3.9 (+2 %), read from the integrator ramp | extracted core, stand-in | same run, bench standin_conversion |
 | standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
-| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 111.8 ppm FS (ff_hot, -2 %); ss_cold 10.0 and 4.4, ff_hot 111.8 and 7.2 (-2 %, +2 %) | extracted core, stand-in | same run |
-| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 50.8 ppm FS (sample 7); the other nine 0.2 to 32.3 | extracted core, stand-in | same run |
-| standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.936 mW: VDDA 0.930, VDDD buffers and shifters 0.0002, sequencer 0.0056 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_power |
-| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 14.3 ppm FS | extracted core, stand-in | same run, bench standin_startup |
-| standin_x_floor: lowest X | >= -0.1 V | -0.028 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
-| standin_vg_floor: lowest VG | >= 0.1 V | 0.134 V (ss_cold) | extracted core, stand-in | same run |
+| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 6.8 ppm FS (ff_hot, -2 %); ss_cold 1.2 and 5.6, ff_hot 6.8 and 0.4 (-2 %, +2 %) | extracted core, stand-in | same run |
+| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 5.8 ppm FS (sample 1); the other nine 0.5 to 5.4 | extracted core, stand-in | same run |
+| standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.936 mW: VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer 0.0056 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_conversion at +2 %, over 20 us to 0.9 ms of its own run |
+| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 2.6 ppm FS | extracted core, stand-in | same run, bench standin_startup |
+| standin_x_floor: lowest X | >= -0.1 V | -0.029 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
+| standin_vg_floor: lowest VG | >= 0.1 V | 0.144 V (tt) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
 | sequencer_bench: testbench failures | 0 | 0 of 12 cases | RTL with the front-end model at tt | same run, `bash tests/sequencer_bench.sh` (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | RTL | same run |
@@ -110,7 +111,7 @@ front-end model and porting note are in the athbridge datasheet
 
 On the kit's model cards, the whole-circuit transient stops with 'timestep
 too small' long before a frame ends, at every corner and in every mismatch
-sample (between 4 us and 261 us of the 1.0 ms needed). A Newton iterate in a
+sample (between 4.4 us and 112.2 us of the 1.0 ms needed, on the decks' setting). A Newton iterate in a
 PSP103 device runs away to kV, the model returns NaN, and ngspice 45 retries
 every smaller step from that NaN. The kit's CMOS HV cards carry the internal
 bulk-resistor network (rbulko, rwello, rjunso, rjundo) on every instance
