@@ -111,9 +111,9 @@ front-end model and porting note are in the athbridge datasheet
 
 On the kit's model cards, the whole-circuit transient stops with 'timestep
 too small' long before a frame ends, at every corner and in every mismatch
-sample (between 4.4 us and 112.2 us of the 1.0 ms needed, on the decks' setting). A Newton iterate in a
-PSP103 device runs away to kV, the model returns NaN, and ngspice 45 retries
-every smaller step from that NaN. The kit's CMOS HV cards carry the internal
+sample (between 4.4 us and 112.2 us of the 1.0 ms needed, on the decks'
+setting). A Newton iterate in a PSP103 device runs away to kV, the model
+returns NaN, and ngspice 45 retries every smaller step from that NaN. The kit's CMOS HV cards carry the internal
 bulk-resistor network (rbulko, rwello, rjunso, rjundo) on every instance
 since the kit split its CMOS and RF libraries (2025-11-19); before that split,
 and in the kit's LV CMOS cards today, the network follows rfmode and is off.
@@ -152,9 +152,10 @@ The whole-circuit decks share one simulator setting, benches/setting.sp:
 gear, reltol 1e-3, xtrtol 7, a 50 ns step limit and chgtol 1e-12 C, which
 keeps the tolerance of the charges that form the conversion and stops the fC
 nodes of the logic cells, shifters and non-overlap drivers from setting the
-step at every control-line edge. A stand-in conversion takes 108,000 to
-149,000 iterations on it, against 370,000 to 442,000 before (athbridge
-performance, sections 1 and 7). Its main M3 figure lies within 8.1 ppm FS of
+step at every control-line edge. A stand-in conversion at the three corners
+takes 108,000 to 149,000 iterations on it, against 370,000 to 442,000
+before, and 4.0 to 4.5 CPU minutes (athbridge performance, sections 1 and
+7). Its main M3 figure lies within 8.1 ppm FS of
 a reference run with reltol 1e-4 and the default chgtol at tt, ss_cold and
 ff_hot, both ends (`make settings`; athbridge performance, section 8).
 
@@ -165,7 +166,9 @@ comparator's 5 mV hysteresis band the simulator takes some trips early, on
 the other solution, at every setting tried, the reltol 1e-4 reference
 included (`make trips`; athbridge failures, section 3.11). An early trip
 that ends a phase moves its OUT edge, while the ramp reading does not depend
-on when the trip came.
+on when the trip came. Forced steps of 2.5 ns through the band brought the
+OUT reading within 7 ppm FS of the reference at tt, at twice the CPU, in a
+trial outside the decks (athbridge performance, section 8).
 
 ## 5. Use
 
