@@ -183,8 +183,9 @@ the second reading of the plan, in the same form.
 The table gives, for each finding, what was run and what it showed. "CI"
 marks the CI run of ``.ci/run`` on commit f93cc26 on two cores (athbridge
 performance, section 6), in which the whole-circuit runs simulate the
-extracted core. The record of ``make cable`` was made on commit a799118,
-whose decks are the same, and the record of ``make dcstart`` on the commit
+extracted core. The record of ``make cable`` was made on commit 89d4f0b
+(the bench standin_conversion with the model and the sequencer's windows
+left out), whose decks are the same, and the record of ``make dcstart`` on the commit
 that drew the core, with the decks' earlier setting (the default chgtol);
 it was not made again. "Stand-in" marks a run on the derived HV cards, "kit" one on the
 kit's cards.

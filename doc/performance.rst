@@ -697,11 +697,13 @@ in the comparator's trips (section 8).
 both ends, on the decks' setting and on a reference (gear, reltol 1e-4, the
 default chgtol of 1e-14 C, 50 ns step limit, given to benches/standin.tcl as
 -option and -param lines after the deck's own), and tcl/settings.tcl compares
-the two. For this record the reference's six runs were made by the first
-line of ``make settings`` in this tree (six at once, with up to four other
-runs beside them on the 8 cores), and the decks' six by ``signoff sim`` on a
-copy of the tree whose decks held the same options line inline rather than
-through benches/setting.sp. tcl/settings.tcl ran the post script again on
+the two. For this record the reference's six runs were made by what was
+then the first line of ``make settings`` (the bench standin_conversion with
+the model and the sequencer's windows left out, the same run as the bench
+standin_record that the target uses now), six at once with up to four other
+runs beside them on the 8 cores, and the decks' six by ``signoff sim`` of
+the same bench on a copy of the tree whose decks held the same options line
+inline rather than through benches/setting.sp. tcl/settings.tcl ran the post script again on
 every run's saved waveforms, so both sides were read by the same script.
 CPU is from the shell's times of each run, under that load.
 
@@ -761,8 +763,8 @@ The trip-timing bench (benches/trip_timing.sp, ``make trips``) shows why. It
 runs the comparator with its output load and the pin receiver of the top
 level on twelve falls of VINT through VTH at 85 mV/us, each crossing 7.3 ns
 later against the steps than the one before, and prints the delay from VINT
-crossing VTH to CMP_I crossing VDDD/2. The run of ``make trips`` in this
-tree gave:
+crossing VTH to CMP_I crossing VDDD/2. The run of ``make trips`` on the
+decks of commit fb651f3 gave:
 
 .. list-table::
    :header-rows: 1
