@@ -217,14 +217,16 @@ figure taken from rusage (a deck that signoff runs itself) with a trailing w.
 -----------------------------------------------------------
 With chgtol 1e-12 C, M3 read from OUT's edges moved by hundreds of ppm FS
 between settings (355 to 977 ppm FS at reltol 1e-3, 523 and 1,167 at reltol
-1e-4), while the ramp reading stayed within 8 ppm FS of the reference's.
+1e-4), while on the decks' setting the ramp reading stayed within 8.1 ppm
+FS of the reference's.
 Cause: the comparator's 5 mV hysteresis band holds two solutions while VINT
 falls through it, and on a long step Newton can settle on the tripped one,
 so the trip comes up to one step before the comparator's own delay. The
 trip-timing bench (benches/trip_timing.sp, twelve falls at 85 mV/us) shows
-it on every setting: 5 of 12 trips early at the decks' setting, 2 of 12 at
-the reltol 1e-4 reference at ss_cold, 5 of 12 with a 20 ns step limit at
-ff_hot. On the bench and on a copy of it run by hand, neither 1 nF probes
+it on every setting tried, at one corner or another: 5 of 12 trips early at
+the decks' setting at each corner, 2 of 12 at the reltol 1e-4 reference at
+ss_cold (none at tt and ff_hot), 5 of 12 with the reference's tolerances and
+a 20 ns step limit at ff_hot (none at tt and ss_cold). On the bench and on a copy of it run by hand, neither 1 nF probes
 on ideal copies of the comparator's nodes, nor abstol, vntol or trtol, nor
 a step limit down to 5 ns made the twelve delays agree at chgtol 1e-12. An
 early trip inside a phase is made up by the next interval, but one that
