@@ -515,7 +515,8 @@ circuits and benches on commit 89d4f0b, held with ``taskset -c 0,1``, took
 3,084 s and gave the same figures for every row. A later run on commit
 8e57a25 (the same code, with the documents of this section), ``taskset -c
 0,1 bash .ci/run`` in a fresh clone with the shared documents beside it and
-an empty HOME and nothing else running on the machine, exited 0 in 3,066 s
+an empty HOME, with two other ngspice runs on cores 4 to 7 in its first
+four minutes and nothing else running after, exited 0 in 3,066 s
 (51.1 minutes) with the same figures for every row and the same verdicts;
 its stand-in conversions took 254.9 and 256.0 s at tt, 267.0 and 260.2 s at
 ss_cold and 249.1 and 241.7 s at ff_hot, and all its ngspice runs 5,497 s.
