@@ -6,24 +6,23 @@
 # the number of trips more than 5 ns before the median, which are trips
 # taken on the comparator's other branch within its hysteresis band.
 set root [file dirname [file dirname [file normalize [info script]]]]
+set bench trip_timing_post
+source [file join $root tcl benchenv.tcl]
 source [file join $root tcl outdecode.tcl]
 
-if {![info exists ::env(SIGNOFF_DIR)] || ![info exists ::env(SIGNOFF_VDDD)]} {
-    puts stderr "trip_timing_post: SIGNOFF_DIR and SIGNOFF_VDDD must be set"
-    exit 1
-}
-set table [outdecode::read_table [file join $::env(SIGNOFF_DIR) trip.dat]]
+set folder [require_env SIGNOFF_DIR]
+set vddd   [require_env SIGNOFF_VDDD]
+set table [outdecode::read_table [file join $folder trip.dat]]
 set time  [outdecode::column $table time]
 set vth   [lindex [outdecode::column $table v(vth)] 0]
 set falls [outdecode::crossings $time [outdecode::column $table v(vint)] $vth fall]
-set rises [outdecode::crossings $time [outdecode::column $table v(cmp_i)] [expr {$::env(SIGNOFF_VDDD) / 2}] rise]
+set rises [outdecode::crossings $time [outdecode::column $table v(cmp_i)] [expr {$vddd / 2}] rise]
 if {[llength $falls] != 12} {
-    puts stderr "trip_timing_post: [llength $falls] falls of VINT through VTH, expected 12"
-    exit 1
+    fail "[llength $falls] falls of VINT through VTH, expected 12"
 }
 
-# each fall's trip is the first rise after the previous return, within 1 us
-# before or after the fall
+# each fall's trip is the first rise of CMP_I within 1 us before or after
+# the fall
 set delays {}
 foreach fall $falls {
     set trip {}
@@ -34,8 +33,7 @@ foreach fall $falls {
         }
     }
     if {$trip eq ""} {
-        puts stderr "trip_timing_post: no trip within 1 us of the fall at [format %.4g $fall] s"
-        exit 1
+        fail "no trip within 1 us of the fall at [format %.4g $fall] s"
     }
     lappend delays [expr {($trip - $fall) * 1e9}]
 }
