@@ -644,8 +644,9 @@ On the first 200 us of the tt, +2 % conversion (reset, start and the first
   setting of the decks now, in benches/setting.sp. No block was changed for
   it.
 
-The other settings tried on whole conversions, each by ``signoff sim`` on a
-copy of the tree with the options line of the decks edited (iterations from
+The other settings tried on whole conversions (stand-in: derived HV cards,
+extracted core), each by ``signoff sim`` on a copy of the tree with the
+options line of the decks edited (iterations from
 rusage, CPU from the shell's times with 8 to 10 runs sharing the 8 cores; M3
 errors in ppm FS, read from the integrator ramp and from OUT's edges):
 
@@ -700,8 +701,9 @@ in the comparator's trips (section 8).
 8. The settings record
 ======================
 
-``make settings`` runs the stand-in conversion at tt, ss_cold and ff_hot,
-both ends, on the decks' setting and on a reference (gear, reltol 1e-4, the
+``make settings`` runs the stand-in conversion (derived HV cards, extracted
+core) at tt, ss_cold and ff_hot, both ends, on the decks' setting and on a
+reference (gear, reltol 1e-4, the
 default chgtol of 1e-14 C, 50 ns step limit, given to benches/standin.tcl as
 -option and -param lines after the deck's own), and tcl/settings.tcl compares
 the two. For this record the reference's six runs were made by what was
@@ -767,8 +769,8 @@ of the reference's iterations. M3 read from OUT's edges does not: it lies
 own OUT reading at ss_cold, +2 % is 277.8 ppm FS where its ramp reads 6.9.
 
 The trip-timing bench (benches/trip_timing.sp, ``make trips``) shows why. It
-runs the comparator with its output load and the pin receiver of the top
-level on twelve falls of VINT through VTH at 85 mV/us, each crossing 7.3 ns
+runs the comparator's schematic on the derived HV cards, with its output
+load and the pin receiver of the top level on twelve falls of VINT through VTH at 85 mV/us, each crossing 7.3 ns
 later against the steps than the one before, and prints the delay from VINT
 crossing VTH to CMP_I crossing VDDD/2. The run of ``make trips`` on the
 decks of commit fb651f3 gave:
@@ -828,7 +830,8 @@ the circuit's, and making the simulated trip follow the circuit is open.
 One more trial shows that the OUT reading follows once the steps are short
 where the trips happen. On a copy of the tree, the decks' setting was kept
 and an XSPICE square-wave source whose frequency follows an ideal copy of
-VINT - VTH was added to the whole-circuit deck, driving a resistor only: at
+VINT - VTH was added to the whole-circuit deck (stand-in, extracted core),
+driving a resistor only: at
 200 MHz (a corner every 2.5 ns) while VINT lies within -7 to +9 mV of VTH,
 falling to 1 kHz outside -10 to +12 mV. Its corners are breakpoints, so the
 step stays at 2.5 ns or less through the hysteresis band and the trip. At
