@@ -83,7 +83,7 @@ RECORDS    := $(BUILD)/records
 STANDIN_AT := signoff sim $(CONFIG) standin_record --samples 0
 STANDIN    := $(STANDIN_AT) --corner tt
 
-.PHONY: standin sweep cable reltol dcstart fairness settings trips
+.PHONY: standin sweep cable reltol dcstart fairness settings trips mechanisms
 
 # both ends of the range
 standin: all
@@ -125,6 +125,16 @@ trips: all
 	$(TRIP_AT) --out $(RECORDS)/trips/reference -D standin_extra="$(SETTINGS_REFERENCE)"
 	$(TRIP_AT) --out $(RECORDS)/trips/reference_20n -D standin_extra="-option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=20n"
 
+# Size of each mechanism of the model at the three corners: the model bench,
+# then tcl/mechanisms.tcl on its parameter files, one mechanism off at a time.
+MECHANISM_CORNERS := tt ss_cold ff_hot
+
+mechanisms: all
+	for corner in $(MECHANISM_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(RECORDS)/mechanisms/$$corner || exit 1; \
+	  tclsh tcl/mechanisms.tcl $(RECORDS)/mechanisms/$$corner/spec/model/$$corner | tee $(RECORDS)/mechanisms/$$corner/mechanisms.txt || exit 1; \
+	done
+
 # design review finding 5: a start from the DC operating point
 dcstart: all
 	$(STANDIN) --out $(RECORDS)/dcstart --at imbalance=0.02 -D standin_extra="-param steady_start=0 -param tstop=1.2m" -D standin_post=after_start
@@ -145,7 +155,8 @@ fairness: all
 # corner a call. The conversions simulate the extracted core.
 
 CROSSINGS         := benches/crossings.toml
-CROSSING_CORNERS  := slow_cold_low fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_CORNERS  := slow_cold_low fast_hot_low slow_mos_fast_passives fast_mos_slow_passives \
+                     slow_cold_high slow_hot_low slow_hot_high fast_cold_low fast_cold_high
 CROSSING_BENCHES  := integrator comparator level_shifter noise
 
 .PHONY: crossings

@@ -87,6 +87,10 @@ vs1     vdda     s1       {vdd}
 
 * S2 closed
 op
+let iint_ua = abs(i(vshift))*1e6
+let vth_v = v(vth)
+echo "iint_ua = $&iint_ua"
+echo "vth_v = $&vth_v"
 ac dec 40 1 1g
 let t    = -v(vg)/v(gate)
 let tdb  = db(t)

@@ -10,6 +10,7 @@ source [file join $root tcl benchenv.tcl]
 source [file join $root tcl textfile.tcl]
 source [file join $root tcl ngrun.tcl]
 source [file join $root tcl frontend.tcl]
+source [file join $root tcl netlist.tcl]
 
 # ---------------------------------------------------------------------------
 # Arguments
@@ -44,29 +45,52 @@ if {[info exists env(SIGNOFF_CCABLE)]} {
 # Block simulations
 # ---------------------------------------------------------------------------
 
-# Each deck runs in its own folder with signoff's header and cells. The
-# header's parameters are set again before .end, so the corner wins.
+# Each deck runs in its own folder with signoff's header and cells, on the
+# extracted core where it holds one. The header's parameters are set again
+# before .end, so the corner wins.
 set header_text [textfile::read $header]
 set header_parameters [lsearch -all -inline -regexp [split $header_text \n] {(?i)^\s*\.param\s}]
 
+# The loop gain comes from the drawn core opened at the OTA gate, as in the
+# core's own sign-off. Its deck includes the bias and Iint mirror sources
+# for that configuration; here they are cells of the netlist already.
+if {[catch {netlist::break_gate [textfile::read $netlist] core VG GATE} broken]} {
+    fail $broken
+}
+set open_netlist [file join $folder core_open.spice]
+textfile::write $open_netlist [lindex $broken 0]
+
 set figures {}
-foreach deck {integrator comparator model_blocks model_slew} {
+foreach deck {core_loop comparator model_blocks model_slew} {
     set run [file join $folder $deck]
     file mkdir $run
-    if {[catch {ngrun::expand [file join $root benches $deck.sp] $root} text]} {
+    set cells $netlist
+    if {$deck eq "core_loop"} {
+        set cells $open_netlist
+        set text [textfile::read [file join $root benches $deck.sp]]
+        set text [join [lsearch -all -inline -not -regexp [split $text \n] \
+                            {^\.include \$ROOT/spice/(bias|iint_mirror)\.sp$}] \n]
+    } elseif {[catch {ngrun::expand [file join $root benches $deck.sp] $root} text]} {
         fail $text
     }
     set body  [split $text \n]
     set title [lindex $body 0]
     set body  [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
     set body  [regsub -line {^\.end\s*$} $body "[join $header_parameters \n]\n.end"]
-    textfile::write [file join $run run.sp] [join [list $title $header_text ".include $netlist" $body] \n]
+    textfile::write [file join $run run.sp] [join [list $title $header_text ".include $cells" $body] \n]
 
     if {[catch {ngrun::run $run $pdk_root} log]} {
         fail "$deck: $log"
     }
     set figures [dict merge $figures [frontend::figures $log]]
 }
+
+# static transfer VG(VINT) of the drawn core
+if {[catch {frontend::transfer [textfile::read [file join $folder model_blocks transfer.dat]] \
+                [dict get $figures vth_v]} transfer]} {
+    fail "model_blocks: $transfer"
+}
+puts [format "ota_gain_db = %.3f" [frontend::transfer_gain_db $transfer [dict get $figures vth_v]]]
 
 # ---------------------------------------------------------------------------
 # Model
@@ -87,7 +111,7 @@ foreach imbalance $imbalances {
     }
     set tag [string map {- m + p . _} [format %+.4f $imbalance]]
     set parameter_file [file join $folder frontend_$tag.txt]
-    textfile::write $parameter_file [frontend::parameter_text $parameters]
+    textfile::write $parameter_file [frontend::parameter_text $parameters $transfer]
 
     if {[catch {exec vvp -n $image +frontend=$parameter_file +fast=$reduced 2>@1} output]} {
         fail "model run at $imbalance: $output"

@@ -1,4 +1,4 @@
-capacitances, tap resistance and output rails of the drawn core
+capacitances, tap resistance, output rails and transfer of the drawn core
 * ---------------------------------------------------------------------------
 * model_blocks.sp  front-end model parameters from the core
 * ---------------------------------------------------------------------------
@@ -13,6 +13,16 @@ iref    vdda     iref     10u
 cref    iref     0        1p
 xbias   iref vdda ib_ota ib_cmp ib_iint vcm vth vdda 0 bias
 rcmp    vdda     ib_cmp   100k
+
+* Each bias output is one sink, so every core and mirror that runs its own
+* OTA or Iint has a bias block of its own. Two cores on one sink ran each
+* OTA at half its current.
+irefr   vdda     irefr    10u
+xbiasr  irefr vdda ib_otar ib_cmpr ib_iintr vcmr vthr vdda 0 bias
+rcmpr   vdda     ib_cmpr  100k
+irefl   vdda     irefl    10u
+xbiasl  irefl vdda ib_otal ib_cmpl ib_iintl vcml vthl vdda 0 bias
+rcmpl   vdda     ib_cmpl  100k
 
 * ---------------------------------------------------------------------------
 * Drawn core
@@ -39,11 +49,32 @@ vvint   vint     0        1.5
 * ---------------------------------------------------------------------------
 * The second core has its switches parked and its own bridge lines, and VG
 * held 0.1 V off VCM each way, so VINT goes to a rail.
-xrail   vdda 0 mid mid mid mid vg3 vint3 vcm ib_ota
+xrail   vdda 0 mid mid mid mid vg3 vint3 vcmr ib_otar
 +       0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 +       0 vdda 0 vdda 0 vdda 0 vdda
 +       vdda 0 0 vdda vdda 0 core
-vvg3    vg3      vcm      0.1
+vvg3    vg3      vcmr     0.1
+
+* ---------------------------------------------------------------------------
+* Third core, VG servoed to VINT
+* ---------------------------------------------------------------------------
+* Switches parked as on the second core. At DC the 1 TH servo closes the
+* loop with VINT = VG + vshiftl, so a sweep of vshiftl gives the static
+* transfer VG(VINT) over the output range, with Iint through Cint as in the
+* ramp. Its slope is the inverse of the OTA's own gain, which the loop gain
+* at 10 Hz understates by the feedback factor.
+xloop   vdda 0 mid mid mid mid vgl vintl vcml ib_otal
++       0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++       0 vdda 0 vdda 0 vdda 0 vdda
++       vdda 0 0 vdda vdda 0 core
+xiintl  ib_iintl vgl vdda 0 iint_mirror
+vshiftl vintl    vshiftl_n 1.1
+lservol vshiftl_n vgl     1e12
+
+* Iint into a held VG, 0.1 V each side of 0.5 V. The source is returned to
+* ground, so that Iint stays off the VCM string.
+xiintg  ib_iint vgi vdda 0 iint_mirror
+vvgi    vgi      0        0.5
 
 * ---------------------------------------------------------------------------
 * Switch lines
@@ -177,6 +208,51 @@ op
 let vint_high_v = v(vint3)
 echo "vint_high_v = $&vint_high_v"
 
+* ---------------------------------------------------------------------------
+* Leakage onto VG and X
+* ---------------------------------------------------------------------------
+* S1 closed and S2 open, then S2 closed and S1 open, with VG held at 0.5 V
+* and VINT at 1.5 V: the held VG carries the junction and gate currents of
+* VG alone, then of VG and X together.
+alter vs1 dc = $on
+alter vs2 dc = 0
+op
+let i_open = i(vvg)
+set i_open = "$&i_open"
+let ileak_vg_pa = -i_open*1e12
+echo "ileak_vg_pa = $&ileak_vg_pa"
+alter vs1 dc = 0
+alter vs2 dc = $on
+op
+let ileak_x_pa = -(i(vvg) - $i_open)*1e12
+echo "ileak_x_pa = $&ileak_x_pa"
+alter vs2 dc = 0
+alter vs1 dc = $on
+
+* ---------------------------------------------------------------------------
+* Iint against VG
+* ---------------------------------------------------------------------------
+alter vvgi dc = 0.4
+op
+let i_low = i(vvgi)
+set i_low = "$&i_low"
+alter vvgi dc = 0.6
+op
+let iint_slope_ns = abs(i(vvgi) - $i_low)/0.2*1e9
+echo "iint_slope_ns = $&iint_slope_ns"
+alter vvgi dc = 0.5
+
+* ---------------------------------------------------------------------------
+* Static transfer VG(VINT)
+* ---------------------------------------------------------------------------
+* From 0.3 V above VSS to 0.3 V below VDDA. benches/model.tcl keeps the
+* points where VG is within 50 mV of its value at VTH.
+let sweep_low = 0.3 - 0.5
+let sweep_high = v(vdda) - 0.3 - 0.5
+dc vshiftl $&sweep_low $&sweep_high 0.02
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat v(vintl) v(vgl)
 
 * CPU, timepoints and iterations for the CPU table
 rusage all

@@ -16,30 +16,34 @@ module frontend (
   real vdda, vbridge, imbalance, rarm, rlead, ccable;
   real rseg, ctap, ron, cbus;
   real ci [1:4];
-  real cx, cint, vcm, gain, tau, slew, iint;
+  real cx, cint, vcm, tau, slew, iint;
   real vth, hyst, trip_delay, release_delay, vint_low, vint_high;
 
-  localparam int COUNT = 27;
+  localparam int COUNT = 26;
 
   // in the order of the assignments in load
   string names [COUNT] = '{
     "vdda",  "vbridge", "imbalance", "rarm",       "rlead",         "ccable",
     "rseg",  "ctap",    "ron",       "cbus",
     "ci1",   "ci2",     "ci3",       "ci4",
-    "cx",    "cint",    "vcm",       "gain",       "tau",           "slew",   "iint",
+    "cx",    "cint",    "vcm",       "tau",        "slew",          "iint",
     "vth",   "hyst",    "trip_delay", "release_delay", "vint_low",  "vint_high"
   };
+
+  // static transfer of the drawn core, VG at VINT, in rising VINT
+  real transfer_vint [$], transfer_vg [$];
 
   bit   loaded = 1'b0;
   event wake;
 
   // Every name must appear once in the file given by +frontend=FILE, as
-  // "name value" lines. Lines starting with # are comments. A missing,
-  // repeated or unreadable value is fatal.
+  // "name value" lines, followed by at least three "transfer VINT VG" lines
+  // in rising VINT. Lines starting with # are comments. A missing, repeated
+  // or unreadable value is fatal.
   task automatic load(string path);
     int    file, index;
     string line, name, rest;
-    real   value;
+    real   value, vg;
     bit    seen [COUNT];
     real   given [COUNT];
 
@@ -50,6 +54,13 @@ module frontend (
     while ($fgets(line, file)) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
         continue;
+      if ($sscanf(line, "transfer %f %f%s", value, vg, rest) == 2) begin
+        if (transfer_vint.size() > 0 && value <= transfer_vint[$])
+          $fatal(1, "frontend: %s: transfer VINT does not rise at %g", path, value);
+        transfer_vint.push_back(value);
+        transfer_vg.push_back(vg);
+        continue;
+      end
       if ($sscanf(line, "%s %f%s", name, value, rest) != 2)
         $fatal(1, "frontend: %s: unreadable line '%s'", path, line);
 
@@ -90,19 +101,22 @@ module frontend (
     cx            = given[14];
     cint          = given[15];
     vcm           = given[16];
-    gain          = given[17];
-    tau           = given[18];
-    slew          = given[19];
-    iint          = given[20];
-    vth           = given[21];
-    hyst          = given[22];
-    trip_delay    = given[23];
-    release_delay = given[24];
-    vint_low      = given[25];
-    vint_high     = given[26];
+    tau           = given[17];
+    slew          = given[18];
+    iint          = given[19];
+    vth           = given[20];
+    hyst          = given[21];
+    trip_delay    = given[22];
+    release_delay = given[23];
+    vint_low      = given[24];
+    vint_high     = given[25];
 
-    if (cint <= 0.0 || cx <= 0.0 || iint <= 0.0 || tau <= 0.0 || slew <= 0.0 || gain <= 1.0)
-      $fatal(1, "frontend: %s: a capacitance, current, time or gain is not positive", path);
+    if (cint <= 0.0 || cx <= 0.0 || iint <= 0.0 || tau <= 0.0 || slew <= 0.0)
+      $fatal(1, "frontend: %s: a capacitance, current or time is not positive", path);
+    if (transfer_vint.size() < 3)
+      $fatal(1, "frontend: %s: %0d transfer points, at least 3 needed", path, transfer_vint.size());
+    if (vth <= transfer_vint[0] || vth >= transfer_vint[$])
+      $fatal(1, "frontend: %s: VTH lies outside the transfer", path);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -316,11 +330,31 @@ module frontend (
   real sampled [1:4];
   real estimate;
 
-  // VG at S2 opening: the OTA's finite gain, and the part of the settling
-  // error that still sits on VG and X
-  function automatic real vg_now();
-    return vcm - (vint_now() - vth) / gain
-               - settling_error($realtime) * cint / (cx + cint);
+  // Static VG at a given VINT, from the transfer of the drawn core, taken
+  // relative to its value at VTH. The OTA's offset is the same in every
+  // interval, so VCM stands for VG at VTH. Beyond the table VG keeps its
+  // end value, and the clip takes over.
+  function automatic real transfer_at(real v);
+    int k;
+
+    if (v <= transfer_vint[0])
+      return transfer_vg[0];
+    if (v >= transfer_vint[$])
+      return transfer_vg[$];
+    k = 1;
+    while (transfer_vint[k] < v)
+      k++;
+    return transfer_vg[k - 1] + (transfer_vg[k] - transfer_vg[k - 1])
+           * (v - transfer_vint[k - 1]) / (transfer_vint[k] - transfer_vint[k - 1]);
+  endfunction
+
+  function automatic real vg_static(real v);
+    return vcm + transfer_at(v) - transfer_at(vth);
+  endfunction
+
+  // the part of the settling error that still sits on VG and X
+  function automatic real vg_settling();
+    return settling_error($realtime) * cint / (cx + cint);
   endfunction
 
   // S1 opens and S2 closes. X takes VG, which costs Cx VCM from Cint.
@@ -352,16 +386,20 @@ module frontend (
   endtask
 
   // S2 opens: the packet is what X took from VG since S1 opened. VG
-  // depends on Vint, which holds only the estimate so far, so the packet
-  // is solved together with the Vint that it gives.
+  // follows the Vint that the packet gives, and Vint holds only the
+  // estimate so far, so the two are solved together. The loop moves the
+  // packet by about C_X/(Cint A) per pass, so four passes are exact.
   task automatic transfer_end();
-    real packet, correction, target, error, loop;
+    real packet, plates, vint_estimate, settling, correction, target, error;
 
-    packet = cx * vg_now();
+    plates = 0.0;
     for (int i = 1; i <= 4; i++)
-      packet = packet + ci[i] * (sampled[i] - plate_voltage(i));
-    loop   = cx / (cint * gain);
-    packet = (packet + loop * estimate) / (1.0 + loop);
+      plates = plates + ci[i] * (sampled[i] - plate_voltage(i));
+    vint_estimate = vint_now();
+    settling      = vg_settling();
+    packet        = estimate;
+    repeat (4)
+      packet = cx * (vg_static(vint_estimate + (packet - estimate) / cint) - settling) + plates;
 
     correction = (packet - estimate) / cint;
     target     = vint_at - ramp_slope() * ($realtime - t_at) + correction;

@@ -15,7 +15,7 @@ namespace eval frontend {
 
     # block figures that the model needs, by the bench that prints them
     variable needed {
-        dc_gain_db_closed ugf_mhz_closed iint_ua vth_v
+        ugf_mhz_closed iint_ua vth_v
         delay_ns release_ns hyst_mv
         cx_pf cint_pf cbus_pf ci1_pf ci2_pf ci3_pf ci4_pf rseg_k ron_k
         vcm_v vint_low_v vint_high_v slew_v_us
@@ -82,7 +82,6 @@ proc frontend::parameters {figures vdda imbalance ccable} {
         cx            [expr {$cx_pf * 1e-12}] \
         cint          [expr {$cint_pf * 1e-12}] \
         vcm           $vcm_v \
-        gain          [expr {pow(10.0, $dc_gain_db_closed / 20.0)}] \
         tau           [expr {1.0 / (2.0 * $pi * $ugf_mhz_closed * 1e6)}] \
         slew          [expr {$slew_v_us * 1e6}] \
         iint          [expr {$iint_ua * 1e-6}] \
@@ -94,11 +93,82 @@ proc frontend::parameters {figures vdda imbalance ccable} {
         vint_high     $vint_high_v
 }
 
-# The parameter file that the model reads, one "name value" a line.
-proc frontend::parameter_text {parameters} {
+# The static transfer of the drawn core from the wrdata table of
+# benches/model_blocks.sp (sweep, VINT, VG): the points, in rising VINT,
+# whose VG lies within 50 mV of its value at VTH. Beyond them the OTA is at
+# its rail, which the model treats as a clip.
+proc frontend::transfer {text vth} {
+    set points {}
+    set lines [lrange [split [string trim $text] \n] 1 end]
+    foreach line $lines {
+        if {[llength $line] != 3} {
+            error "frontend: unreadable transfer line '$line'"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "frontend: unreadable transfer line '$line'"
+            }
+        }
+        lappend points [lrange $line 1 2]
+    }
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 5} {
+        error "frontend: transfer has [llength $points] points"
+    }
+    if {$vth <= [lindex $points 0 0] || $vth >= [lindex $points end 0]} {
+        error "frontend: VTH $vth lies outside the transfer"
+    }
+    set at [transfer_vg $points $vth]
+    set kept [lmap point $points {
+        expr {abs([lindex $point 1] - $at) <= 0.05 ? $point : [continue]}
+    }]
+    for {set k 1} {$k < [llength $kept]} {incr k} {
+        if {[lindex $kept $k 0] <= [lindex $kept [expr {$k - 1}] 0]} {
+            error "frontend: transfer VINT does not rise at [lindex $kept $k 0]"
+        }
+    }
+    if {[llength $kept] < 5} {
+        error "frontend: transfer keeps [llength $kept] points within 50 mV"
+    }
+    return $kept
+}
+
+# VG at VINT by linear interpolation, and the OTA's own gain at VINT from
+# the two points around it
+proc frontend::transfer_vg {points vint} {
+    for {set k 1} {$k < [llength $points] - 1} {incr k} {
+        if {[lindex $points $k 0] >= $vint} {
+            break
+        }
+    }
+    lassign [lindex $points [expr {$k - 1}]] v0 g0
+    lassign [lindex $points $k] v1 g1
+    return [expr {$g0 + ($g1 - $g0) * ($vint - $v0) / ($v1 - $v0)}]
+}
+
+proc frontend::transfer_gain_db {points vint} {
+    for {set k 1} {$k < [llength $points] - 1} {incr k} {
+        if {[lindex $points $k 0] >= $vint} {
+            break
+        }
+    }
+    lassign [lindex $points [expr {$k - 1}]] v0 g0
+    lassign [lindex $points $k] v1 g1
+    if {$g1 == $g0} {
+        error "frontend: transfer is flat at $vint"
+    }
+    return [expr {20.0 * log10(abs(($v1 - $v0) / ($g1 - $g0)))}]
+}
+
+# The parameter file that the model reads, one "name value" a line, then
+# one "transfer VINT VG" line a point.
+proc frontend::parameter_text {parameters {transfer {}}} {
     set lines {}
     dict for {name value} $parameters {
         lappend lines [format "%-14s %.9e" $name $value]
+    }
+    foreach point $transfer {
+        lappend lines [format "transfer %.9e %.9e" {*}$point]
     }
     return "[join $lines \n]\n"
 }

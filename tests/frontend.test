@@ -7,10 +7,10 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tcl frontend.tcl]
 
-# Block figures of a plain corner: 60 dB, 10 MHz, 1.3 uA, 23 pF on X
+# Block figures of a plain corner: 10 MHz, 1.3 uA, 23 pF on X
 proc block_figures {} {
     dict create \
-        dc_gain_db_closed 60 ugf_mhz_closed 10 iint_ua 1.3 vth_v 1.2 \
+        ugf_mhz_closed 10 iint_ua 1.3 vth_v 1.2 \
         delay_ns 25 release_ns 160 hyst_mv 5 \
         cx_pf 23 cint_pf 16 cbus_pf 0.2 ci1_pf 5 ci2_pf 5.1 ci3_pf 5.2 ci4_pf 5.3 \
         rseg_k 6 ron_k 1.5 vcm_v 0.5 vint_low_v 0.02 vint_high_v 3.29 slew_v_us 6
@@ -45,10 +45,10 @@ test figures-last-wins {a name printed twice keeps its last value} -body {
 
 test parameters-known {units and conversions of one corner} -body {
     set p [frontend::parameters [block_figures] 3.3 0.02 100e-12]
-    lmap name {gain tau iint cx ci3 rseg slew trip_delay hyst imbalance vbridge} {
+    lmap name {tau iint cx ci3 rseg slew trip_delay hyst imbalance vbridge} {
         round [dict get $p $name] 6
     }
-} -result {1000 1.59155e-08 1.3e-06 2.3e-11 5.2e-12 6000 6e+06 2.5e-08 0.005 0.02 3.3}
+} -result {1.59155e-08 1.3e-06 2.3e-11 5.2e-12 6000 6e+06 2.5e-08 0.005 0.02 3.3}
 
 test parameters-missing {a missing block figure fails} -body {
     frontend::parameters [dict remove [block_figures] slew_v_us] 3.3 0.02 100e-12
@@ -63,8 +63,46 @@ test parameters-negative {a negative current fails} -body {
 } -returnCodes error -result {frontend: block figure iint_ua is not positive (-1.3)}
 
 test parameter-text {one name and value a line} -body {
-    frontend::parameter_text {gain 1000.0 tau 1.5e-08}
-} -result "gain           1.000000000e+03\ntau            1.500000000e-08\n"
+    frontend::parameter_text {cx 2.3e-11 tau 1.5e-08}
+} -result "cx             2.300000000e-11\ntau            1.500000000e-08\n"
+
+test parameter-text-transfer {transfer points after the parameters} -body {
+    frontend::parameter_text {tau 1.5e-08} {{1.0 0.5001} {1.2 0.5}}
+} -result "tau            1.500000000e-08\ntransfer 1.000000000e+00 5.001000000e-01\ntransfer 1.200000000e+00 5.000000000e-01\n"
+
+# ---------------------------------------------------------------------------
+# Static transfer
+# ---------------------------------------------------------------------------
+
+# wrdata table of an OTA with a gain of 2000 (VG falls 0.1 mV every 0.2 V),
+# rows given out of order, and beyond 2.4 V a rail where VG falls 0.2 V
+proc transfer_table {} {
+    set rows {" v-sweep v(vintl) v(vgl)"}
+    foreach vint {1.4 0.6 0.8 1.0 1.2 1.6 1.8 2.0 2.2 2.4} {
+        lappend rows [format "%.4f %.6f %.8f" [expr {$vint - 0.5}] $vint [expr {0.5 - ($vint - 1.2) / 2000}]]
+    }
+    lappend rows "2.1 2.6 0.3"
+    join $rows \n
+}
+
+test transfer-known {points kept in rising VINT, rail dropped, gain at VTH} -body {
+    set points [frontend::transfer [transfer_table] 1.2]
+    list [llength $points] [round [lindex $points 0 0] 6] [round [lindex $points end 0] 6] \
+        [round [frontend::transfer_gain_db $points 1.2] 6] \
+        [round [frontend::transfer_vg $points 1.3] 8]
+} -result {10 0.6 2.4 66.0206 0.49995}
+
+test transfer-outside {VTH outside the swept range fails} -body {
+    frontend::transfer [transfer_table] 2.8
+} -returnCodes error -match glob -result {frontend: VTH 2.8 lies outside*}
+
+test transfer-garbled {a row with a missing value fails} -body {
+    frontend::transfer "[transfer_table]\n1.0 1.5" 1.2
+} -returnCodes error -match glob -result {frontend: unreadable transfer line*}
+
+test transfer-short {too few points fails} -body {
+    frontend::transfer " v-sweep v(vintl) v(vgl)\n0.5 1.0 0.5\n0.7 1.2 0.4999" 1.1
+} -returnCodes error -match glob -result {frontend: transfer has 2 points}
 
 # ---------------------------------------------------------------------------
 # Model runs

@@ -80,7 +80,7 @@ test scaled-cancels {Iint, Cint, C_X and each Ci doubled cancel in M3} -body {
 
 test missing-parameter {a missing parameter is fatal} -body {
     reduced [parameters missing {hyst ""}]
-} -returnCodes error -match glob -result {*1 of 27 parameters missing*}
+} -returnCodes error -match glob -result {*1 of 26 parameters missing*}
 
 test garbled-parameter {a value that is not a number is fatal} -body {
     reduced [parameters garbled {cx 2x3e-11}]
