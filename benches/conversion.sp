@@ -11,7 +11,7 @@ reduced conversion of the whole circuit
 .include benches/whole_circuit.sp
 
 .control
-save v(out) v(xdut.cmp_i) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n) v(vdda) v(vddd) vdda#branch vddd#branch
+save v(out) v(xdut.cmp_i) v(xdut.vth) v(xdut.s1) v(xdut.s2) v(xdut.xcore.x) v(xdut.vg) v(xdut.vint) v(inp) v(inn) v(bp_p) v(bp_n) v(vdda) v(vddd) vdda#branch vddd#branch
 run
 * CPU, timepoints and iterations for the CPU table
 rusage all
@@ -35,10 +35,11 @@ let s2 = v(xdut.s2)
 let x = v(xdut.xcore.x)
 let vg = v(xdut.vg)
 let vint = v(xdut.vint)
+let vth = v(xdut.vth)
 let inp_residual = v(inp) - v(bp_p)
 let inn_residual = v(inn) - v(bp_n)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(out) cmp s1 s2 x vg vint inp_residual inn_residual
+wrdata conversion.dat v(out) cmp s1 s2 x vg vint vth inp_residual inn_residual
 .endc
 .end

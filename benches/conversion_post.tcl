@@ -68,6 +68,37 @@ puts [format "m3_out_error_ppm = %.2f" [expr {abs($m3_out - $ideal) / 1.28 * 1e6
 puts "frame_errors = [outdecode::frame_errors $frame $trips]"
 
 # ---------------------------------------------------------------------------
+# Comparator delay over every trip
+# ---------------------------------------------------------------------------
+# From Vint falling through VTH to the trip. A trip with no such crossing in
+# the microsecond before it (a start below the threshold) is counted apart.
+set vth_column [outdecode::column $table vth]
+set falls [outdecode::crossings $time [lmap v $vint t $vth_column {expr {$v - $t}}] 0.0 fall]
+set delays {}
+set unpaired 0
+foreach trip $trips {
+    set found {}
+    foreach fall $falls {
+        if {$fall > $trip} {
+            break
+        }
+        set found $fall
+    }
+    if {$found eq "" || $trip - $found > 1e-6} {
+        incr unpaired
+    } else {
+        lappend delays [expr {($trip - $found) * 1e9}]
+    }
+}
+if {![llength $delays]} {
+    error "conversion_post: no trip follows a crossing of VTH"
+}
+puts [format "trip_delay_min_ns = %.2f" [tcl::mathfunc::min {*}$delays]]
+puts [format "trip_delay_median_ns = %.2f" [outdecode::median $delays]]
+puts [format "trip_delay_max_ns = %.2f" [tcl::mathfunc::max {*}$delays]]
+puts "trips_unpaired = $unpaired"
+
+# ---------------------------------------------------------------------------
 # Settling residuals in the signal phase
 # ---------------------------------------------------------------------------
 set from [dict get $frame signal_at]
