@@ -70,8 +70,10 @@ puts "frame_errors = [outdecode::frame_errors $frame $trips]"
 # ---------------------------------------------------------------------------
 # Comparator delay over every trip
 # ---------------------------------------------------------------------------
-# From Vint falling through VTH to the trip. A trip with no such crossing in
-# the microsecond before it (a start below the threshold) is counted apart.
+# From Vint falling through VTH to the trip, at the crossing nearest the
+# trip within 1 us before it or 200 ns after it. The comparator's offset can
+# put its trip before the crossing, so a delay can be negative. A trip with
+# no crossing in that window (a start below the threshold) is counted apart.
 set vth_column [outdecode::column $table vth]
 set falls [outdecode::crossings $time [lmap v $vint t $vth_column {expr {$v - $t}}] 0.0 fall]
 set delays {}
@@ -79,12 +81,15 @@ set unpaired 0
 foreach trip $trips {
     set found {}
     foreach fall $falls {
-        if {$fall > $trip} {
+        if {$fall > $trip + 200e-9} {
             break
         }
-        set found $fall
+        if {$fall >= $trip - 1e-6
+            && ($found eq "" || abs($trip - $fall) < abs($trip - $found))} {
+            set found $fall
+        }
     }
-    if {$found eq "" || $trip - $found > 1e-6} {
+    if {$found eq ""} {
         incr unpaired
     } else {
         lappend delays [expr {($trip - $found) * 1e9}]
