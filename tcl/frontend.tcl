@@ -133,27 +133,25 @@ proc frontend::transfer {text vth} {
     return $kept
 }
 
-# VG at VINT by linear interpolation, and the OTA's own gain at VINT from
-# the two points around it
-proc frontend::transfer_vg {points vint} {
+# The two points of the transfer around VINT, the end pair beyond its range
+proc frontend::transfer_bracket {points vint} {
     for {set k 1} {$k < [llength $points] - 1} {incr k} {
         if {[lindex $points $k 0] >= $vint} {
             break
         }
     }
-    lassign [lindex $points [expr {$k - 1}]] v0 g0
-    lassign [lindex $points $k] v1 g1
+    list {*}[lindex $points [expr {$k - 1}]] {*}[lindex $points $k]
+}
+
+# VG at VINT by linear interpolation, and the OTA's own gain at VINT from
+# the two points around it
+proc frontend::transfer_vg {points vint} {
+    lassign [transfer_bracket $points $vint] v0 g0 v1 g1
     return [expr {$g0 + ($g1 - $g0) * ($vint - $v0) / ($v1 - $v0)}]
 }
 
 proc frontend::transfer_gain_db {points vint} {
-    for {set k 1} {$k < [llength $points] - 1} {incr k} {
-        if {[lindex $points $k 0] >= $vint} {
-            break
-        }
-    }
-    lassign [lindex $points [expr {$k - 1}]] v0 g0
-    lassign [lindex $points $k] v1 g1
+    lassign [transfer_bracket $points $vint] v0 g0 v1 g1
     if {$g1 == $g0} {
         error "frontend: transfer is flat at $vint"
     }
