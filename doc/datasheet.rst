@@ -123,7 +123,7 @@ discards the phases that follow a start from a rail.
 The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
-figure comes from the CI run of `.ci/run` on commit f93cc26, on two cores,
+figure comes from the CI run of `.ci/run` on commit cddb0f6, on two cores,
 which ran `signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted"
 means the drawn core's extracted netlist with the other blocks as
 schematics. "Stand-in" marks the derived HV
@@ -143,13 +143,14 @@ stands in for.
    * - M3 error, full conversion (1024 intervals a phase), worst of nine
        imbalances from -2 % to +2 %
      - <= 200 ppm FS (stretch 100)
-     - 15.2, 0.8, 0.9 ppm FS
+     - 3.8, 3.8, 3.7 ppm FS
      - tt, ss_cold, ff_hot
-     - model with block parameters from the extracted core and the
-       schematics, bench model
+     - model with the OTA's transfer and loop, the capacitances, the taps
+       and the slew from the extracted core, and the bias, Iint mirror and
+       comparator from their schematics, bench model
    * - conversion time, full conversion, longest case of the range
      - <= 40 ms (stretch)
-     - 28.7, 31.9, 28.5 ms
+     - 28.7, 32.0, 28.5 ms
      - tt, ss_cold, ff_hot
      - model, bench model
    * - M3 error, reduced conversion (32 intervals a phase), -2 % and +2 %
@@ -172,11 +173,16 @@ stands in for.
      - extracted, stand-in, bench standin_conversion
    * - model against transistors, M3 of the reduced conversion, -2 % and +2 %
      - <= 300 ppm FS
-     - 8.7 and 1.6 ppm FS
+     - 9.4 and 1.5 ppm FS
      - tt
      - model and extracted, stand-in, bench standin_conversion (the model
        runs after the transistor run); on the kit's cards the transistor
        run stops
+   * - the same at every corner (project row)
+     - <= 50 ppm FS
+     - 9.4 and 1.5; 3.3 and 4.6; 14.8 and 1.4 ppm FS
+     - tt; ss_cold; ff_hot
+     - model and extracted, stand-in, bench standin_conversion
    * - integrator phase margin with Cint and the sampling load, S2 closed
        and open
      - >= 55 deg
@@ -207,6 +213,12 @@ stands in for.
      - -0.029 V (ff_hot), 0.144 V (tt)
      - all
      - extracted, stand-in, bench standin_conversion
+   * - lowest and highest Vint through a start from the low rail
+       (project rows)
+     - >= -0.1 V, <= 3.4 V
+     - -0.350 V (missed, in signoff/pending), 1.901 V
+     - tt
+     - extracted, stand-in, bench standin_startup
    * - level-shifter outputs beyond the rails
      - <= 50 mV
      - 6.2, 4.3, 7.6 mV
@@ -239,10 +251,20 @@ The next table gives figures of the same run that no row holds.
      - 22.74, 16.05
      - 24.99, 17.64
      - 20.50, 14.45
-   * - OTA loop with S2 closed: DC gain (dB), unity gain (MHz)
-     - 68.3, 15.0
-     - 69.1, 14.6
-     - 67.3, 14.6
+   * - OTA loop with S2 closed, extracted core: DC gain (dB), unity gain
+       (MHz)
+     - 68.2, 14.9
+     - 69.0, 14.5
+     - 67.2, 14.4
+   * - OTA's own gain at VTH, from the extracted core's static transfer (dB)
+     - 74.3
+     - 74.8
+     - 73.5
+   * - comparator delay over the trips of the stand-in conversion, minimum,
+       median and maximum (ns), -2 %
+     - -19.7, 18.1, 41.0
+     - -15.9, 22.5, 45.5
+     - -25.6, 12.9, 34.6
    * - integrator slew, 11 pC packet (V/us)
      - 6.46
      - 5.80
@@ -256,11 +278,15 @@ The next table gives figures of the same run that no row holds.
      - not run
      - not run
 
-The model's error is largest at tt, +1.5 % (15.2 ppm FS), where it is 1 ppm
-FS or less at the other imbalances. There the signal interval is 37.000
-clocks, a whole number, so the two to three clocks from each trip to S2
-closing stay the same through the signal phase instead of averaging, and
-VG at S2 opening, which moves with Vint by 1/A0, keeps one offset through it.
+The model's error is largest at -2 % at every corner (3.7 to 3.8 ppm FS),
+and it comes from the change of the OTA's gain over the integrator's swing
+(athbridge failures, section 5.8). The comparator delays are measured from
+Vint falling through VTH to the trip, on the decks' 50 ns step limit; a
+negative delay is a trip taken before the crossing, within the hysteresis
+band, which is the simulator's (athbridge failures, sections 3.11 and
+3.12). In the ten mismatch samples the median delay ranges from -180 to
+186 ns, the comparator's offset under mismatch, which is the same at every
+trip and cancels.
 
 5. Typical characteristics
 ==========================
@@ -328,23 +354,34 @@ threshold is pumped up by back-to-back dumps.
 model/frontend.sv is a continuous-time real-number model of everything
 analog, driven by the sequencer RTL in Icarus. Its state changes only at
 switch events and comparator crossings, which it computes in closed form.
+The equations below are those of the model as built.
 
-* Each source node (SENSEP, SENSEN, the taps T2 to T8, INP, INN) relaxes to
-  its DC value through its Thevenin resistance, with its own capacitance and
-  whatever bus and plates are attached. A plate or a bus that joins a node
-  shares charge with it first. The bridge has its arms, leads and 100 pF of
-  cable on every line.
-* The packet of an interval is what X takes from VG between S1 opening and
-  S2 opening, C_X VG + sum of Ci (V_upper - V_lower), with the plate
-  voltages of those two instants.
-* VG at S2 opening is VCM less (Vint - VTH)/A0 and less the share of the
-  OTA's remaining settling error that sits on X. The packet and the Vint
-  that it gives are solved together.
-* Vint steps at S2 closing and at the dump, slews at the measured rate and
-  then settles with tau = 1/(2 pi f_u), and falls at Iint/Cint. It is held
-  between the OTA's output rails.
-* The comparator trips at VTH - hyst/2 after its delay and releases at
-  VTH + hyst/2 after its release time.
+* Each source node n (SENSEP, SENSEN, the taps T2 to T8, INP, INN) relaxes
+  to its DC value through its Thevenin resistance,
+  V_n(t) = V_dc + (V_n(t0) - V_dc) exp(-(t - t0) / (R_n (C_n + C_load))),
+  where C_load is whatever bus and plates are attached. A plate or bus that
+  joins a node shares charge with it first. The bridge has its arms, leads
+  and 100 pF of cable on every line; a tap's resistance is
+  R_seg (k - 1)(9 - k)/8 plus the gate resistance.
+* S1 opening and S2 closing step Vint by C_X VCM / Cint. The dump steps it
+  by sum of Ci (V_upper - V_lower,dc) / Cint, what the plates will have
+  moved once their lower nodes settle.
+* The packet is what X takes from VG between S1 opening and S2 opening,
+  Q = C_X V_G + sum of Ci (V_upper - V_lower), with the plate voltages of
+  those two instants. At S2 opening
+  V_G = VCM + T(Vint') - T(VTH) - e(t) Cint / (C_X + Cint),
+  where T is the static transfer VG(Vint) of the extracted core, e(t) the
+  OTA's remaining settling error and Vint' the Vint that the packet itself
+  gives, Vint' = Vint + (Q - Q_booked) / Cint. The two are solved together
+  in four passes of a fixed-point loop. T carries the OTA's own gain and its
+  change over the swing.
+* After a step of size E, Vint slews at the measured rate S while
+  |E| > S tau, then settles as exp(-t / tau) with tau = 1/(2 pi f_u), and
+  falls at Iint/Cint. It is held between the OTA's output rails; beyond the
+  upper rail at S2 opening, X leaves with its share C_X/(C_X + Cint) of the
+  excess.
+* The comparator trips when Vint falls to VTH - hyst/2 and releases at
+  VTH + hyst/2, each after its measured delay.
 
 The bench benches/model.tcl takes every parameter from block simulations at
 the corner of its run, on the kit's cards. The table lists them.
@@ -354,10 +391,12 @@ the corner of its run, on the kit's cards. The table lists them.
 
    * - parameter
      - block simulation
-   * - A0, f_u
-     - integrator bench, loop gain with S2 closed
-   * - Iint, VTH
-     - integrator bench, operating point of bias and iint_mirror
+   * - static transfer T, OTA gain at VTH
+     - benches/model_blocks.sp, a copy of the extracted core with VINT
+       servoed to VG at DC, swept from 0.3 V above VSS to 0.3 V below VDDA
+   * - f_u, Iint, VTH
+     - benches/core_loop.sp, the extracted core opened at the OTA gate, S2
+       closed, with bias and iint_mirror
    * - delay, release time, hysteresis
      - comparator bench
    * - C_X, Cint, each Ci, bus capacitance
@@ -369,14 +408,16 @@ the corner of its run, on the kit's cards. The table lists them.
    * - slew rate
      - benches/model_slew.sp, an 11 pC packet onto the extracted core's VG
 
-The model leaves out the channel charge of S1 and S2, the noise, and the
-voltage coefficient of cap_cmim, which the kit's model does not have. The
-share of S1's channel charge that stays on X depends on the impedance that X
-sees, which differs between the phases, so it does not cancel exactly
-(athbridge failures, section 4.1). The tap nodes' own capacitance is taken as
-that of a bus. The agreement benches run the model and the transistors on
-the same reduced conversion, and their difference bounds what the model
-leaves out.
+The model leaves out Iint's change with VG, the leakage onto VG and X, the
+channel charge of S1 and S2, the noise, and the voltage coefficient of
+cap_cmim, which the kit's model does not have. The first three were sized
+from block figures at each corner and stay below 0.1 ppm FS (athbridge
+failures, section 5.8), except the share of S1's channel charge that stays
+on X, which depends on the impedance that X sees in each phase (athbridge
+failures, section 4.1). The tap nodes' own capacitance is taken as that of
+a bus. The stand-in conversion bench runs the model on the same reduced
+conversion at every corner and both ends, and their difference bounds what
+the model leaves out.
 
 8. Porting note
 ===============

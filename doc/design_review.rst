@@ -334,13 +334,24 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
    * - 14
      - At ff_hot, -2 % the stand-in read 111.8 ppm FS on the decks' setting
        and 1.3 at reltol 1e-4, so the largest figures were the
-       simulator's.
+       simulator's; the model was linear in the OTA, took the loop gain for
+       the OTA's gain and read it from the schematic, and no circuit slip
+       moved it.
      - serious
      - The decks' setting is judged against a reference with reltol 1e-4
        and the default chgtol at tt, ss_cold and ff_hot, both ends. The
-       model's part of the finding (the errors that do not cancel in M3
-       and a slip that moves the model) is open.
-     - ``make settings`` (athbridge performance, section 8)
+       model reads the static transfer VG(Vint), the unity gain, Iint and
+       VTH from the extracted core, so the OTA's gain and its change over
+       the swing are in the packet, and each mechanism's size is recorded
+       at three corners (athbridge failures, sections 5.5 to 5.8). The
+       planted slip hot_cascode_bias (the OTA's NMOS cascode bias fed four
+       times its current, in schematic and layout) moves model_m3_error to
+       1,549.7 ppm FS at ff_hot with the conversion decoding, and the
+       stand-in with the same slip reads 1,461.3 ppm FS, 28.0 from the
+       model beside it.
+     - ``make settings`` (athbridge performance, section 8); row
+       standin_model_corners (CI, at most 50 ppm FS at every corner, both
+       ends); fault hot_cascode_bias (CI); ``make mechanisms``
    * - 15
      - No single block on derived cards carries the kit-card run through.
      - tool
@@ -348,15 +359,31 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
        section 3.4 and the README give the kit's history and the
        bisection.
      - the kit-card benches in CI, which print where each run stops
+   * - 16
+     - A start from the low rail drives Vint to -0.35 V (reset start) and
+       lower from the operating point, so the OTA output's n+ junctions
+       conduct.
+     - moderate
+     - Not fixed. While RST_N is low Iint runs Vint to its low rail and
+       then charges VG; the first S2 closing shares X, at VSS, with VG, and
+       the step reaches Vint through Cint before the OTA answers. A fix
+       needs a new control (Iint gated off or Cint cleared in reset) with
+       its sequencer output, shifter and layout, which changes the
+       architecture and has not been attempted.
+     - rows startup_vint_floor (pending) and startup_vint_ceiling (CI,
+       stand-in, tt); ``make dcstart`` for the start from the operating
+       point
    * - 17
      - The comparator's delay was short on a few trips of a conversion, by
        about 50 ns, and OUT's edges carry it.
      - serious
-     - Not fixed. The trip-timing bench shows trips taken early within the
-       comparator's hysteresis band at every setting tried, the reference
-       included, and a delay that is the same to 0.1 ns on every trip
-       where the run is converged, so the short trips are the simulator's
-       at least in part. The main M3 figure stays the ramp reading, and
-       the OUT reading is printed beside it. Whether any part is the
-       circuit's is open.
-     - ``make trips``; m3_out_error_ppm in every stand-in run
+     - Not fixed in the circuit, since the short trips are the
+       simulator's: the trip-timing bench drives the comparator alone with
+       a clean ramp, where no line moves and nothing couples into VTH or
+       Vint, and takes trips early within the hysteresis band, up to one
+       step, while a converged run gives one delay on every trip to 0.1 ns
+       (athbridge failures, section 3.12). The main M3 figure stays the
+       ramp reading, the OUT reading is printed beside it, and the model
+       keeps the comparator's delay as one figure.
+     - ``make trips``; m3_out_error_ppm and the delay's minimum, median
+       and maximum over every trip in every stand-in run (CI)

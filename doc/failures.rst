@@ -240,6 +240,25 @@ Short steps through the band help: breakpoints every 2.5 ns while VINT lies
 near VTH brought the OUT reading within 7 ppm FS of the reference at tt, at
 twice the CPU (athbridge performance, section 8).
 
+3.12 Short comparator delays (the simulator's)
+----------------------------------------------
+The delay from Vint falling through VTH to the comparator's trip came out
+bimodal in whole-circuit runs on a tight setting: about 128 ns on most
+trips and about 78 ns on two or three a run at tt, one step limit apart.
+The trip-timing bench drives the comparator alone with a clean ramp, with
+no control line moving and nothing coupled into VTH or Vint, and shows the
+same early trips, up to one step, on the decks' setting and at one corner
+or another on each tighter one (section 3.11), while a converged run gives
+one delay on all twelve trips to 0.1 ns (athbridge performance, section 8). So
+the short delays are the simulator taking the other branch of the
+hysteresis band, not coupling, kickback or the hysteresis branch of the
+circuit, and nothing in the circuit was changed for them. The model keeps
+the comparator's delay from its block bench as one figure, which cancels in
+M3. The conversion post script now prints the delay's minimum, median and
+maximum over every trip of a run, and the number of trips with no crossing
+of VTH in the microsecond before them.
+
+
 4. Drawn core
 =============
 
@@ -295,8 +314,8 @@ small' at 0.1 ps, at node vcm. The DC point is now held by 10 GOhm, which
 with Cint is 160 ms against the 3 us run, and the bench runs at all three
 corners (7.03 V/us at ff_hot).
 
-5.4 No circuit slip moves the model's M3 error past its limit
--------------------------------------------------------------
+5.4 Circuit slips on the model
+------------------------------
 A planted circuit fault must move a figure of the model past its limit. The
 slips below were tried on the model bench at tt (``signoff sim
 signoff/athbridge.toml model --corner tt`` on a patched copy), against
@@ -328,10 +347,208 @@ signoff/athbridge.toml model --corner tt`` on a patched copy), against
      - Iint about 2.5 uA
      - conversion stops
 
-The model, like the circuit, turns finite gain and linear settling into
-errors that scale with the packet, and these cancel in M3. A clip during the
-transfer loses nothing while Vint is back under the rail when S2 opens.
-What does not cancel (slewing past the transfer window, a clip in some phases
-only, intervals shorter than their sequence) needs a slip large enough to end
-the conversion, and a bench that stops is a crash, not a catch, to the faults
-check. The 4:1 mirror is kept as a planted fault and listed as not caught.
+That model was linear in the OTA: it turned finite gain and linear settling
+into errors that scale with the packet, and these cancel in M3. A clip
+during the transfer loses nothing while Vint is back under the rail when S2
+opens. What does not cancel (slewing past the transfer window, a clip in
+some phases only, intervals shorter than their sequence) needed a slip large
+enough to end the conversion, and a bench that stops is a crash, not a
+catch, to the faults check. The 4:1 mirror is kept as a planted fault and
+listed as not caught.
+
+The model now reads the OTA's static transfer VG(Vint) from the extracted
+core (section 5.5), so a gain that changes over the swing reaches it. The
+slips below were made in spice/ota.sp and layout/core.py alike, built with
+``make layout`` and run on the model bench at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - OTA gain over the output range at the corner of the worst figure
+     - model, tt / ss_cold / ff_hot
+   * - cascode-bias sink of the PMOS cascodes (xmnp) drawn 20 um in four
+       fingers
+     - 6,100 at 1.3 V falling to 1,700 at 1.9 V (ss_cold)
+     - 71.8 / 96.6 / 34.5 ppm FS
+   * - the same drawn 28 um, as the fold sinks
+     - not recorded
+     - 53.5 / 96.1 / 31.0 ppm FS
+   * - feed of the NMOS cascode-bias diode (xmpc) drawn 30 um in three
+       fingers
+     - below 80 everywhere (tt)
+     - 41,556 ppm FS at tt; no frame at ff_hot
+   * - the same drawn 50 um in five fingers
+     - the loop gain at 1.6 V falls below 0 dB
+     - the bench stops (no unity-gain crossing)
+   * - the same drawn 20 um in four fingers (planted)
+     - 3,300 at 2.2 V, below 1,300 under 1.35 V (tt); at most 54 over the
+       whole range (ff_hot)
+     - 26.6 / 9.9 / 1,549.7 ppm FS
+
+The last is the planted fault hot_cascode_bias: the conversion still
+decodes at every corner, and model_m3_error goes from 3.7 to 1,549.7 ppm FS
+at ff_hot. The stand-in conversion with the same slip at ff_hot, -2 %, on
+the extracted core reads 1,461.3 ppm FS with no frame error, and the model's
+reduced conversion beside it differs from it by 28.0 ppm FS, so the
+transistors move with the model (``signoff sim signoff/athbridge.toml
+standin_conversion --corner ff_hot --at imbalance=-0.02 -D
+standin_with=-model`` on a patched copy).
+
+5.5 The loop gain taken for the OTA's gain
+------------------------------------------
+The model put VG at S2 opening at VCM - (Vint - VTH)/A0 with A0 the loop
+gain at 10 Hz with S2 closed, 68.3 dB at tt. That loop gain is the OTA's own
+gain times the feedback factor Cint/(Cint + C_X + wiring), so the model's
+finite-gain error was about twice the circuit's. It also came from the
+schematic OTA with estimated wiring, not from the drawn core that the
+whole-circuit runs simulate. Fix: benches/model_blocks.sp sweeps a third
+copy of the extracted core with VINT servoed to VG at DC and writes the
+static transfer VG(Vint) from 0.3 V above VSS to 0.3 V below VDDA. The model
+interpolates it (the points within 50 mV of VG at VTH), so the gain is the
+OTA's own, 74.3 dB at VTH at tt, and its change over the swing is in the
+packet. The unity-gain frequency and the phase margin now come from the
+extracted core opened at its gate (benches/core_loop.sp), as in the core's
+own sign-off.
+
+5.6 Three OTAs on one bias sink
+-------------------------------
+Each output of the bias block is one sink. benches/model_blocks.sp ran the
+rail core's OTA on the same IB_OTA sink as the admittance core, so each had
+half its current, and when the transfer core and two Iint mirrors were first
+added the sinks were shared three ways, and the Iint of the mirror into a
+held VG flowed into the VCM string, which moved VCM from 0.497 to 0.525 V.
+Fix: each core that runs its own OTA or Iint has a bias block of its own,
+and the held VG of the Iint mirror is a source to ground. The output rails
+moved from 3.296 to 3.274 V at tt.
+
+5.7 The model's 15.2 ppm FS at tt, +1.5 %
+-----------------------------------------
+The full conversion on the model read 15.2 ppm FS at tt, +1.5 %, and 1 ppm FS
+or less at every other imbalance. Every signal interval there was the same
+to 1 ps, 9,249.93 ns, or 37 clock periods less 0.07 ns, so the time from each
+trip to the next clock edge, and with it Vint at S2 opening, stayed the
+same through the phase instead of averaging over the clock period. The
+model run again with an OTA of infinite gain read 0.000 ppm FS there, with
+100 pF of cable removed 15.5, so the figure is the finite gain seen through
+that beat, not the model's event timing or its 2 ns polling of the
+comparator. It is the circuit's mechanism, since the transistors also open
+S2 a fixed number of clocks after the trip; the model overstated it by its
+loop gain (section 5.5). With the OTA's own transfer the same point reads
+-1.0 ppm FS (its interval moved by 1.8 ns, out of the beat) and the worst of
+the range is 3.8 ppm FS, at -2 %. A stand-in conversion at tt, +1.5 %, on the
+decks' setting read 2.2 ppm FS, 2.8 ppm FS from the model's reduced
+conversion beside it; a reduced phase of 32 intervals does not show the
+beat of a full one (``signoff sim signoff/athbridge.toml standin_conversion
+--corner tt --at imbalance=0.015 -D standin_with=-model``, commit ec1b20f).
+
+5.8 Size of each mechanism
+--------------------------
+``make mechanisms`` runs the model bench at tt, ss_cold and ff_hot and then
+tcl/mechanisms.tcl, which switches one mechanism off in every parameter file
+of the run and runs the nine full conversions again. The table gives the
+largest change of M3 over the nine imbalances, in ppm FS, with the block
+figure behind each mechanism.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 14 14 14
+
+   * - mechanism switched off
+     - block figure, tt / ss_cold / ff_hot
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain over the swing (the transfer replaced by its tangent at VTH)
+     - OTA gain at VTH from the transfer, 74.3 / 74.8 / 73.5 dB
+     - +3.53
+     - +3.23
+     - +3.30
+   * - finite gain, the swing included (a flat transfer)
+     - the same
+     - +3.44
+     - +3.33
+     - +3.39
+   * - slewing
+     - slew of an 11 pC packet, 6.46 / 5.80 / 7.03 V/us
+     - 0.00
+     - 0.00
+     - 0.00
+   * - linear settling
+     - loop unity gain with S2 closed, 14.9 / 14.5 / 14.4 MHz
+     - 0.00
+     - 0.00
+     - 0.00
+   * - output clip
+     - upper output rail, 3.27 / 2.99 / 3.55 V
+     - 0.00
+     - 0.00
+     - 0.00
+   * - settling of the bridge lines through the cable
+     - 100 pF of cable on each line of the fixture
+     - -0.39
+     - -0.55
+     - +0.28
+   * - settling of the divider taps and buses
+     - bus capacitance and gate resistance from the extracted core
+     - -0.08
+     - -0.01
+     - -0.01
+   * - comparator delay, release and hysteresis
+     - delay 26.7 / 29.6 / 22.0 ns, hysteresis 4.76 / 4.57 / 4.63 mV
+     - -0.66
+     - -0.71
+     - +1.98
+
+Switching the transfer off removes both its constant slope and its change
+over the swing, and the two rows show that the slope alone does almost
+nothing: what the OTA's gain leaves in M3 is its change over the swing.
+Slewing and linear settling end well inside the 2 us transfer window at
+every corner, and Vint stays under the upper rail when S2 opens, so the
+three read zero. The records are build/records/mechanisms/CORNER from
+``make mechanisms`` on commit 8cc98c7, where the model bench itself read
+3.8, 3.8 and 3.7 ppm FS.
+
+The gain over the swing is the only mechanism above 1 ppm FS, and it is in
+the model. Three more were sized from block figures of the same runs
+(benches/model_blocks.sp on the extracted core) and are left out of the
+model because they stay far below 10 ppm FS:
+
+* Iint against VG. The mirror's output conductance is 0.026, 0.001 and
+  0.013 nS at tt, ss_cold and ff_hot. During a
+  transfer VG leaves VCM by at most the packet over C_X + Cint, about 0.3 V,
+  for about 120 ns, so Iint changes the packet by under 1e-18 C, against
+  2e-16 C for 0.1 ppm FS.
+* Leakage onto VG and X. At ff_hot (105 C) the held VG carries 73 pA of
+  junction and gate current with S2 open, and X adds 50 pA while S2 is
+  closed; at tt they are 0.10 and 0.06 pA. The current on VG flows over the
+  whole interval and acts as part of Iint, which the model bench measures
+  with it, and the one on X flows for the fixed 2 us of the transfer, the
+  same in every interval, so both cancel in M3. Only their change with the
+  voltages, which differ between phases by tens of uV, remains.
+* The channel charge of S1 and S2 as VG differs between phases. VG at S2
+  opening differs between the reference and offset phases by the swing
+  difference over the OTA's gain, about 0.13 V / 5,200 = 25 uV. S2 (4/0.45
+  um) holds a few fF of channel, so the difference is under 1e-19 C.
+
+The stand-in conversion bench prints the model beside the transistors at
+tt, ss_cold and ff_hot, both ends (row standin_model_corners, at most 50 ppm
+FS), and that difference bounds everything the model leaves out, the share
+of S1's channel charge of section 4.1 included.
+
+6. Start-up
+===========
+
+6.1 Vint below VSS after a start from the low rail (open)
+---------------------------------------------------------
+With RST_N held low for 20 us and EN high, the switches stay parked and Iint
+runs Vint down to its low rail, after which it charges VG, which stood at
+0.94 V at the first S2 closing in the CI run on commit 0e9000e, at tt.
+That closing shares X, at VSS, with VG, and the step reaches Vint through
+Cint before the OTA can answer: Vint fell to -0.35 V, forward-biasing the n+ junctions of the OTA's
+output. A start from the operating point (``make dcstart`` on commit f93e53a) went
+to -0.87 V, and its frame still decoded, with 2.6 ppm FS. The row
+startup_vint_floor (at least -0.1 V) now holds the figure and stands in
+signoff/pending. A fix needs a new control: Iint gated off, or Cint cleared,
+while RST_N is low, with its sequencer output, level shifter and layout. It
+has not been attempted.

@@ -597,6 +597,31 @@ sequencer's windows, takes about 15 minutes, so the two cores stay busy.
 The CI run of commit 4f2b441 took 3,047 s on 8 cores and about 5.5 CPU
 hours, which would have been nearly 3 hours on two.
 
+6.3 The run of the model from the extracted core
+------------------------------------------------
+
+``.ci/run`` was run in a fresh clone of commit cddb0f6, with a copy of the
+shared documents beside it and an empty HOME, held to two cores with
+``taskset -c 0,1``, while records of this change ran on cores 2 to 7 for
+its first minutes. It exited 0 in 3,166 s (52.8 minutes, within the 110
+asked), against 3,087 s for commit 0e9000e: 2,928 s in the spec group of
+athbridge and 208 s in its faults group, against 101 s. It ended SIGNOFF
+OPEN for athbridge, with the six 'tool:' rows, the new startup_vint_floor
+row and the uncaught fault strong_iint_mirror open, and every other row
+met; the fault hot_cascode_bias was caught by model_m3_error. The core
+ended SIGNOFF PASS. 132 Tcl cases and 12 sequencer cases passed. Every
+figure of the stand-in conversions is the same as in the earlier runs.
+
+The CPU that this change adds, from ``tclsh tcl/cputable.tcl
+build/signoff/athbridge`` in the clone: the model's block simulations now
+run the extracted core's loop and a DC sweep of its static transfer, 41 to
+50 s of ngspice a corner against 25 to 38 s, so the model bench takes 133 s
+of ngspice at three corners, against 83, and the model after each of the
+six stand-in corner runs about 40 s; the fault hot_cascode_bias rebuilds the drawn core
+and runs the model bench at three corners, which is most of the 107 s more
+in the faults group. All ngspice runs of the spec group took 5,469 s. No
+whole-circuit run was added, and the wall time grew by 79 s.
+
 7. Where the iterations go
 ==========================
 

@@ -33,9 +33,9 @@ IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
 it. Every figure is from the CI run of `.ci/run` on a fresh clone of commit
-f93cc26, held to two cores with taskset, which ran `signoff run` whole on
+cddb0f6, held to two cores with taskset, which ran `signoff run` whole on
 signoff/athbridge.toml and signoff/core.toml (athbridge performance,
-section 6). The core (divider, tap
+section 6.3). The core (divider, tap
 matrix, sampling capacitors, their switches and the integrator) is drawn, and
 the whole-circuit runs and the model's block simulations use its extracted
 netlist with the other blocks as schematics. The block benches simulate
@@ -50,11 +50,12 @@ reasons.
 | core DRC and LVS | 0 errors, match | 0 errors; 117 devices and 42 ports match; 74,616 um2, 1,987 fF of wiring | layout | same run |
 | core_shielding: X or VG to a bus or another control line | <= 10 aF | 2.9 aF (VG to S1); 0 to every bus and control line but S1 and S2 | extracted core | same run, bench core_coupling |
 | noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
-| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %: 15.2 ppm FS (tt, +1.5 %), 0.8 (ss_cold), 0.9 (ff_hot) | model, block parameters from the extracted core and schematics, kit | same run, bench model |
+| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %: 3.8 ppm FS (tt, -2 %), 3.8 (ss_cold), 3.7 (ff_hot) | model; the OTA's static transfer and loop, the capacitances, the taps and the slew from the extracted core, bias, Iint mirror and comparator from their schematics, kit | same run, bench model |
 | model_m3_error_stretch (stretch) | <= 100 ppm FS | met, as model_m3_error | model | same run |
-| conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 31.9 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
+| conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 32.0 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
 | model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops as function_tt does | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
-| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 8.7 ppm FS (-2 %), 1.6 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
+| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 9.4 ppm FS (-2 %), 1.5 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
+| standin_model_corners: the same at every corner (project row) | <= 50 ppm FS | 9.4 and 1.5 (tt), 3.3 and 4.6 (ss_cold), 14.8 and 1.4 (ff_hot), at -2 % and +2 % | model and extracted core, stand-in | same run |
 | function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 7.2 us (-2 %) and 4.4 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
 | function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 52.1 us and 112.2 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
 | reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
@@ -66,6 +67,8 @@ reasons.
 | standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 5.8 ppm FS (sample 1); the other nine 0.5 to 5.4 | extracted core, stand-in | same run |
 | standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.936 mW: VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer 0.0056 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_conversion at +2 %, over 20 us to 0.9 ms of its own run |
 | startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 2.6 ppm FS | extracted core, stand-in | same run, bench standin_startup |
+| startup_vint_floor: lowest Vint through a start from the low rail (project row) | >= -0.1 V | missed: -0.350 V; in signoff/pending | extracted core, stand-in | same run, bench standin_startup |
+| startup_vint_ceiling: highest Vint through the same start (project row) | <= 3.4 V | 1.901 V | extracted core, stand-in | same run |
 | standin_x_floor: lowest X | >= -0.1 V | -0.029 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
 | standin_vg_floor: lowest VG | >= 0.1 V | 0.144 V (tt) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
@@ -76,14 +79,25 @@ reasons.
 | sequencer_route: routing violations | 0 | 0 | routed netlist | same run |
 
 The planted faults gate_driven_shifter (the level shifter's pull-downs
-driven at the gate), early_select (DOWN released with the selection move)
-and merged_input_well (one NWell over the OTA's whole PMOS row) were caught
-in the same runs, by rows shifter_rails and sequencer_bench and by the
-core's LVS. strong_iint_mirror (the Iint mirror drawn 4:1) was not caught:
-every interval ends before its sequence and the model's conversion stops,
-which the faults check takes as a crash. It is listed in signoff/pending,
-and athbridge failures, section 5.4, gives the six circuit slips tried on
-the model.
+driven at the gate), early_select (DOWN released with the selection move),
+merged_input_well (one NWell over the OTA's whole PMOS row) and
+hot_cascode_bias (the feed of the OTA's NMOS cascode-bias diode drawn four
+times too wide, in schematic and layout) were caught in the same runs, by
+rows shifter_rails and sequencer_bench, by the core's LVS and by
+model_m3_error, which the slip moves to 1,549.7 ppm FS at ff_hot with the
+conversion still decoding. strong_iint_mirror (the Iint mirror drawn 4:1)
+was not caught: every interval ends before its sequence and the model's
+conversion stops, which the faults check takes as a crash. It is listed in
+signoff/pending, and athbridge failures, section 5.4, gives the circuit
+slips tried on the model.
+
+The model reads the OTA's static transfer from the extracted core, so the
+gain's change over the swing, the one mechanism that does not cancel in M3
+above 1 ppm FS, is in it; athbridge failures, section 5.8, gives each
+mechanism's size at the three corners (`make mechanisms`). The stand-in
+conversion reaches every combination of the MOS corners, -40 and 105 C and
+3.0 and 3.6 V, and the passive corners against the MOS, within 17.4 ppm FS
+on its main figure (athbridge crossings, sections 3 and 4).
 
 The power rows count the sequencer as its synthesised gate netlist (204 kit
 cells, 50 of them flip-flops, from yosys with the typical Liberty file)
@@ -187,7 +201,8 @@ The test command and the records outside CI are make targets:
 | `make dcstart` | the stand-in started from the DC operating point |
 | `make fairness` | the block benches at typical on the kit's and on the derived cards |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.py |
-| `make crossings` | each block's shortest bench at the four corner crossings of benches/crossings.toml |
+| `make crossings` | each block's shortest bench and the stand-in conversion at the nine corner crossings of benches/crossings.toml |
+| `make mechanisms` | the model bench at tt, ss_cold and ff_hot, then each of the model's mechanisms switched off in turn (tcl/mechanisms.tcl) |
 | `make plots` | the datasheet charts in doc/plots, from the tables and logs of the last `make signoff` |
 | `make model-params` | the model bench at tt, whose +2 % parameters become tests/cases/frontend_tt.txt for the sequencer testbench |
 
