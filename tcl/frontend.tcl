@@ -93,24 +93,15 @@ proc frontend::parameters {figures vdda imbalance ccable} {
         vint_high     $vint_high_v
 }
 
-# The static transfer of the drawn core from the wrdata table of
-# benches/model_blocks.sp (sweep, VINT, VG): the points, in rising VINT,
-# whose VG lies within 50 mV of its value at VTH. Beyond them the OTA is at
-# its rail, which the model treats as a clip.
+# The static transfer of the drawn core from the wrdata text of
+# benches/model_blocks.sp (columns v(vintl) and v(vgl)): the points, in
+# rising VINT, whose VG lies within 50 mV of its value at VTH. Beyond them
+# the OTA is at its rail, which the model treats as a clip.
 proc frontend::transfer {text vth} {
-    set points {}
-    set lines [lrange [split [string trim $text] \n] 1 end]
-    foreach line $lines {
-        if {[llength $line] != 3} {
-            error "frontend: unreadable transfer line '$line'"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "frontend: unreadable transfer line '$line'"
-            }
-        }
-        lappend points [lrange $line 1 2]
-    }
+    set table [outdecode::parse_table $text transfer]
+    set points [lmap vint [outdecode::column $table v(vintl)] vg [outdecode::column $table v(vgl)] {
+        list $vint $vg
+    }]
     set points [lsort -real -index 0 $points]
     if {[llength $points] < 5} {
         error "frontend: transfer has [llength $points] points"

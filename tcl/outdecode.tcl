@@ -24,10 +24,14 @@ proc outdecode::read_table {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return [parse_table $text $path]
+}
 
+# The same from the text of such a file; source names it in errors.
+proc outdecode::parse_table {text source} {
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
-        error "outdecode: $path holds no data"
+        error "outdecode: $source holds no data"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set count [llength $names]
@@ -40,11 +44,11 @@ proc outdecode::read_table {path} {
         incr row
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != $count} {
-            error "outdecode: $path line $row has [llength $fields] fields, expected $count"
+            error "outdecode: $source line $row has [llength $fields] fields, expected $count"
         }
         foreach name $names value $fields {
             if {![string is double -strict $value]} {
-                error "outdecode: $path line $row: '$value' is not a number"
+                error "outdecode: $source line $row: '$value' is not a number"
             }
             dict lappend table $name $value
         }
@@ -223,6 +227,32 @@ proc outdecode::cause {edges causes window} {
         }
         if {$found eq "" || $edge - $found > $window} {
             error "outdecode: no cause within $window s before the edge at $edge s"
+        }
+        lappend result $found
+    }
+    return $result
+}
+
+# For each edge, the cause nearest to it from window_before seconds before
+# it to window_after seconds after it, or "" where there is none.
+proc outdecode::nearest {edges causes window_before window_after} {
+    foreach value [concat $edges $causes] {
+        if {![string is double -strict $value]} {
+            error "outdecode: '$value' is not a time"
+        }
+    }
+    set causes [lsort -real $causes]
+    set result {}
+    foreach edge $edges {
+        set found {}
+        foreach candidate $causes {
+            if {$candidate > $edge + $window_after} {
+                break
+            }
+            if {$candidate >= $edge - $window_before
+                && ($found eq "" || abs($edge - $candidate) < abs($edge - $found))} {
+                set found $candidate
+            }
         }
         lappend result $found
     }

@@ -98,7 +98,7 @@ test transfer-outside {VTH outside the swept range fails} -body {
 
 test transfer-garbled {a row with a missing value fails} -body {
     frontend::transfer "[transfer_table]\n1.0 1.5" 1.2
-} -returnCodes error -match glob -result {frontend: unreadable transfer line*}
+} -returnCodes error -match glob -result {outdecode: transfer line * has 2 fields, expected 3}
 
 test transfer-short {too few points fails} -body {
     frontend::transfer " v-sweep v(vintl) v(vgl)\n0.5 1.0 0.5\n0.7 1.2 0.4999" 1.1
