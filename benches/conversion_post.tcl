@@ -78,17 +78,7 @@ set vth_column [outdecode::column $table vth]
 set falls [outdecode::crossings $time [lmap v $vint t $vth_column {expr {$v - $t}}] 0.0 fall]
 set delays {}
 set unpaired 0
-foreach trip $trips {
-    set found {}
-    foreach fall $falls {
-        if {$fall > $trip + 200e-9} {
-            break
-        }
-        if {$fall >= $trip - 1e-6
-            && ($found eq "" || abs($trip - $fall) < abs($trip - $found))} {
-            set found $fall
-        }
-    }
+foreach trip $trips found [outdecode::nearest $trips $falls 1e-6 200e-9] {
     if {$found eq ""} {
         incr unpaired
     } else {

@@ -272,4 +272,25 @@ test column-missing {a missing column fails} -body {
     outdecode::column $table v(x)
 } -returnCodes error -match glob -result {*no column*}
 
+# ---------------------------------------------------------------------------
+# Nearest cause
+# ---------------------------------------------------------------------------
+
+# Causes given out of order; the first edge has one only before it, the
+# second a nearer one after it, the third one only after it, the fourth none
+# inside its window.
+test nearest-known {nearest cause inside the window, before or after} -body {
+    outdecode::nearest {1.0 2.0 3.0 4.0} {3.05 2.03 0.9 1.9 4.5 3.7} 0.2 0.1
+} -result {0.9 2.03 3.05 {}}
+
+test nearest-order {the nearer of two causes wins in either order} -body {
+    list [outdecode::nearest {2.0} {1.95 2.02} 0.2 0.1] \
+        [outdecode::nearest {2.0} {2.02 1.95} 0.2 0.1] \
+        [outdecode::nearest {2.0} {1.98 2.05} 0.2 0.1]
+} -result {2.02 2.02 1.98}
+
+test nearest-garbled {a time that is not a number fails} -body {
+    outdecode::nearest {1.0} {0.9 x} 0.2 0.1
+} -returnCodes error -result {outdecode: 'x' is not a time}
+
 cleanupTests
