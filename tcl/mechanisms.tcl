@@ -77,13 +77,20 @@ proc mechanisms::switch_off {text mechanism} {
     return "[join $lines \n]\n"
 }
 
+# The imbalance that a parameter file gives
+proc mechanisms::imbalance {path} {
+    if {![regexp -line {^imbalance\s+(\S+)} [textfile::read $path] -> value]} {
+        error "mechanisms: no imbalance in $path"
+    }
+    return $value
+}
+
 # M3 of one model run on a parameter file
 proc mechanisms::m3 {image path} {
     if {[catch {exec vvp -n $image +frontend=$path +fast=0 2>@1} output]} {
         error "mechanisms: model run on $path: $output"
     }
-    set imbalance [lindex [regexp -inline -line {^imbalance\s+(\S+)} [textfile::read $path]] 1]
-    dict get [frontend::conversion [frontend::rises $output] $imbalance] m3
+    dict get [frontend::conversion [frontend::rises $output] [imbalance $path]] m3
 }
 
 if {[info script] ne $::argv0} {
@@ -122,7 +129,7 @@ if {[catch {
             set change [expr {([dict get $base $path] - [mechanisms::m3 $image $switched]) / $frontend::full_scale * 1e6}]
             if {abs($change) >= abs($worst)} {
                 set worst $change
-                set worst_at [lindex [regexp -inline -line {^imbalance\s+(\S+)} [textfile::read $path]] 1]
+                set worst_at [mechanisms::imbalance $path]
             }
         }
         puts [format "mechanism %-16s worst %+9.3f ppm FS at imbalance %+.4f" $mechanism $worst $worst_at]
