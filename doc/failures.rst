@@ -255,8 +255,13 @@ hysteresis band, not coupling, kickback or the hysteresis branch of the
 circuit, and nothing in the circuit was changed for them. The model keeps
 the comparator's delay from its block bench as one figure, which cancels in
 M3. The conversion post script now prints the delay's minimum, median and
-maximum over every trip of a run, and the number of trips with no crossing
-of VTH in the microsecond before them.
+maximum over every trip of a run. Its first version paired each trip only
+with a crossing of VTH before it and left 22 of 117 trips of a tt
+conversion unpaired: the comparator's offset and the early trips put some
+trips up to 27 ns before the crossing. Each trip is now paired with the
+nearest crossing from 1 us before it to 200 ns after it
+(outdecode::nearest), a trip before its crossing reads as a negative delay,
+and trips with no crossing in that window are counted.
 
 
 4. Drawn core
@@ -409,7 +414,9 @@ interpolates it (the points within 50 mV of VG at VTH), so the gain is the
 OTA's own, 74.3 dB at VTH at tt, and its change over the swing is in the
 packet. The unity-gain frequency and the phase margin now come from the
 extracted core opened at its gate (benches/core_loop.sp), as in the core's
-own sign-off.
+own sign-off. The gate is found in the flat extracted netlist, so the model
+bench no longer runs with ``signoff sim --schematic``, where the core is a
+hierarchy of subcircuits; it stops with "no MOS gate on VG in core".
 
 5.6 Three OTAs on one bias sink
 -------------------------------
@@ -446,7 +453,9 @@ beat of a full one (``signoff sim signoff/athbridge.toml standin_conversion
 --------------------------
 ``make mechanisms`` runs the model bench at tt, ss_cold and ff_hot and then
 tcl/mechanisms.tcl, which switches one mechanism off in every parameter file
-of the run and runs the nine full conversions again. The table gives the
+of the run and runs the nine full conversions on the model again. The
+sizes come from the model, and the block figures from the extracted core
+and the comparator's schematic. The table gives the
 largest change of M3 over the nine imbalances, in ppm FS, with the block
 figure behind each mechanism.
 

@@ -622,6 +622,14 @@ and runs the model bench at three corners, which is most of the 107 s more
 in the faults group. All ngspice runs of the spec group took 5,469 s. No
 whole-circuit run was added, and the wall time grew by 79 s.
 
+The same check on commit 6157262, which changed only how the Tcl scripts
+read the transfer table and pair trips with crossings, was run in a fresh
+clone with the shared documents beside it, an empty HOME and ``taskset -c
+0,1``. It exited 0 in 3,601 s (60.0 minutes), with the spec group at
+3,350 s and the faults group at 215 s, and its values.csv is identical to
+that of the run on cddb0f6, with the same verdicts. Nothing else ran on the
+machine then; why it took 435 s longer was not traced.
+
 7. Where the iterations go
 ==========================
 
