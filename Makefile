@@ -82,12 +82,13 @@ plots: plots-layout
 RECORDS    := $(BUILD)/records
 STANDIN_AT := signoff sim $(CONFIG) standin_record --samples 0
 STANDIN    := $(STANDIN_AT) --corner tt
+ENDS       := --at imbalance=-0.02,0.02
 
-.PHONY: standin sweep cable reltol dcstart fairness settings trips mechanisms
+.PHONY: standin sweep cable reltol fairness settings trips mechanisms soak
 
 # both ends of the range
 standin: all
-	$(STANDIN) --out $(RECORDS)/standin
+	$(STANDIN) --out $(RECORDS)/standin $(ENDS)
 
 # five points over the range
 sweep: all
@@ -95,7 +96,7 @@ sweep: all
 
 # design review finding 1: 10 pF of cable against the rows' 100 pF
 cable: all
-	$(STANDIN) --out $(RECORDS)/cable --at ccable=10p
+	$(STANDIN) --out $(RECORDS)/cable --at ccable=10p $(ENDS)
 
 # ten times tighter reltol, against the standin record
 reltol: all
@@ -114,16 +115,17 @@ settings: all
 	$(STANDIN_AT) -j 6 --corner $(SETTINGS_CORNERS_LIST) --at imbalance=-0.02,0.02 --out $(RECORDS)/settings/deck
 	tclsh tcl/settings.tcl $(RECORDS)/settings $(SETTINGS_CORNERS)
 
-# The comparator's trip delay on twelve falling ramps (benches/trip_timing.sp)
-# on the decks' setting and on the reference's, at the three corners of the
-# settings record and with a 20 ns step limit beside; each run prints the
-# median delay, its spread and the trips taken early.
-TRIP_AT := signoff sim $(CONFIG) trip_timing --samples 0 --corner $(SETTINGS_CORNERS_LIST)
+# The comparator's trip delay after twelve dump-sized steps
+# (benches/trip_timing.sp) on the decks' setting, with its fine steps
+# through every trip, and on a reference of reltol 1e-5 with a 0.5 ns step
+# limit throughout, at the three corners of the settings record; each run
+# prints the median delay, its spread and the trips taken early.
+TRIP_AT        := signoff sim $(CONFIG) trip_timing --samples 0 --corner $(SETTINGS_CORNERS_LIST)
+TRIP_REFERENCE := -option reltol=1e-5 -param tmax=0.5n -param fine_steps=0
 
 trips: all
 	$(TRIP_AT) --out $(RECORDS)/trips/deck
-	$(TRIP_AT) --out $(RECORDS)/trips/reference -D standin_extra="$(SETTINGS_REFERENCE)"
-	$(TRIP_AT) --out $(RECORDS)/trips/reference_20n -D standin_extra="-option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=20n"
+	$(TRIP_AT) --out $(RECORDS)/trips/reference -D standin_extra="$(TRIP_REFERENCE)"
 
 # Size of each mechanism of the model at the three corners: the model bench,
 # then tcl/mechanisms.tcl on its parameter files, one mechanism off at a time.

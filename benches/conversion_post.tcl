@@ -29,19 +29,15 @@ set time  [outdecode::column $table time]
 # ---------------------------------------------------------------------------
 # Frame and M3
 # ---------------------------------------------------------------------------
-# The frame is decoded from OUT. Each phase boundary is read from the
-# integrator ramp: the trip behind the OUT edge, and before it the instant
-# where Vint fell through a level 5 mV above its median trip level. That is
-# the main figure. M3 read from OUT's edges, as a tester counts them, is
-# printed beside it. In silicon the two differ by the comparator delay,
-# which is the same at every trip and cancels. In simulation they do not:
-# the comparator's 5 mV hysteresis band holds two solutions, and the
-# simulator takes some trips on the other branch, up to one step early, at
-# every setting tried, the reltol 1e-4 reference included (benches/
-# trip_timing.sp; athbridge performance, section 8). An early trip inside a
-# phase leaves Vint higher by the charge not yet integrated, so the next
-# interval is longer by as much and the phase time stays; an early trip
-# that ends a phase moves an OUT edge by its whole error.
+# The frame is decoded from OUT, and M3 is read from OUT's edges as a tester
+# counts them. That is the main figure. The deck steps through the trips
+# that end a phase at 0.35 ns (benches/trip_steps.sp), so those edges are
+# resolved well below a nanosecond.
+#
+# The ramp reading is printed beside it: each phase boundary taken where
+# Vint fell through a level 5 mV above its median trip level, before the
+# trip behind the OUT edge. It does not depend on when the trip came, so
+# the two differ by the simulator's trip timing.
 set rises [outdecode::crossings $time [outdecode::column $table v(out)] [expr {$vddd / 2}] rise]
 set trips [outdecode::crossings $time [outdecode::column $table cmp] [expr {$vddd / 2}] rise]
 set vint  [outdecode::column $table vint]
@@ -54,17 +50,17 @@ set level    [expr {[outdecode::median [outdecode::sample $time $vint $trips]] +
 set instants [outdecode::cause $causes [outdecode::crossings $time $vint $level fall] 1e-6]
 set ramp     [outdecode::retime $frame [lreplace $rises $first [expr {$first + 4}] {*}$instants]]
 
-set ideal  [expr {32.0 * $imbalance}]
-set m3     [outdecode::m3 $ramp]
-set m3_out [outdecode::m3 $frame]
+set ideal   [expr {32.0 * $imbalance}]
+set m3      [outdecode::m3 $frame]
+set m3_ramp [outdecode::m3 $ramp]
 
-puts [format "tph3_us = %.6f" [expr {[dict get $ramp tph3] * 1e6}]]
-puts [format "tph1_us = %.6f" [expr {[dict get $ramp tph1] * 1e6}]]
-puts [format "tph2_us = %.6f" [expr {[dict get $ramp tph2] * 1e6}]]
+puts [format "tph3_us = %.6f" [expr {[dict get $frame tph3] * 1e6}]]
+puts [format "tph1_us = %.6f" [expr {[dict get $frame tph1] * 1e6}]]
+puts [format "tph2_us = %.6f" [expr {[dict get $frame tph2] * 1e6}]]
 puts [format "m3 = %.7f" $m3]
-puts [format "m3_out = %.7f" $m3_out]
+puts [format "m3_ramp = %.7f" $m3_ramp]
 puts [format "m3_error_ppm = %.2f" [expr {abs($m3 - $ideal) / 1.28 * 1e6}]]
-puts [format "m3_out_error_ppm = %.2f" [expr {abs($m3_out - $ideal) / 1.28 * 1e6}]]
+puts [format "m3_ramp_error_ppm = %.2f" [expr {abs($m3_ramp - $ideal) / 1.28 * 1e6}]]
 puts "frame_errors = [outdecode::frame_errors $frame $trips]"
 
 # ---------------------------------------------------------------------------

@@ -1,19 +1,26 @@
 comparator trip timing under the simulator setting
 * ---------------------------------------------------------------------------
-* trip_timing.sp  the comparator and its receiver on twelve falling ramps
+* trip_timing.sp  the comparator and its receiver after twelve dumps
 * ---------------------------------------------------------------------------
-* VINT falls through VTH at 85 mV/us, the integrator slope of the reduced
-* conversion at tt, twelve times. Each fall starts 0.62 mV higher than the
-* one before, so its crossing moves by 7.3 ns against the steps that follow
-* the ramp's corners. In silicon the delay from VINT crossing VTH to CMP_I
+* Each cycle is a dump-sized step of VINT from 0.1 V below VTH to 0.7 V
+* above it in 200 ns, then a fall at 85 mV/us through VTH
+* and on to the next step, as in the conversion. The period is 7.3 ns longer
+* than a whole number of 50 ns steps, so each crossing falls at another
+* point of the steps. In silicon the delay from VINT crossing VTH to CMP_I
 * crossing VDDD/2 is the same at every fall; its spread over the twelve is
-* the simulator's. The simulator setting is the whole-circuit decks' own
-* (benches/setting.sp), and benches/standin.tcl can override it with -option
-* and -param as for the conversion.
+* the simulator's. The simulator setting and the fine steps through every
+* trip are the whole-circuit decks' own, and benches/standin.tcl can
+* override the setting with -option and -param as for the conversion.
 
 .include benches/setting.sp
+.include benches/trip_steps.sp
 
-.param vt = {0.364*vdd}
+.param vt    = {0.364*vdd}
+.param slope = 85e3
+.param per   = 9.6073u
+.param vlow  = {vt-0.1}
+.param vhigh = {vlow+0.8}
+.param rise  = {slope*7.3n}
 
 vdda    vdda 0 {vdd}
 vddd    vddd 0 {vddd}
@@ -21,19 +28,20 @@ vth     vth  0 {vt}
 * the bias block sinks 10 uA from the comparator's IB pin
 iib     ib   0 10u
 
-* falls of 102 mV over 1.2 us, returns over 0.2 us, period 2.0173 us; the
-* k-th fall (k = 0 to 11) starts at vt + 58.8 mV + k * 0.62 mV
 vint    vint 0 pwl(
-+ 0 {vt+0.0588} 0.1000u {vt+0.05880} 1.3000u {vt-0.04320} 1.5000u {vt+0.0588}
-+ 2.1173u {vt+0.05942} 3.3173u {vt-0.04258} 3.5173u {vt+0.0588} 4.1346u {vt+0.06004}
-+ 5.3346u {vt-0.04196} 5.5346u {vt+0.0588} 6.1519u {vt+0.06066} 7.3519u {vt-0.04134}
-+ 7.5519u {vt+0.0588} 8.1692u {vt+0.06128} 9.3692u {vt-0.04072} 9.5692u {vt+0.0588}
-+ 10.1865u {vt+0.06190} 11.3865u {vt-0.04010} 11.5865u {vt+0.0588} 12.2038u {vt+0.06252}
-+ 13.4038u {vt-0.03948} 13.6038u {vt+0.0588} 14.2211u {vt+0.06314} 15.4211u {vt-0.03886}
-+ 15.6211u {vt+0.0588} 16.2384u {vt+0.06376} 17.4384u {vt-0.03824} 17.6384u {vt+0.0588}
-+ 18.2557u {vt+0.06438} 19.4557u {vt-0.03762} 19.6557u {vt+0.0588} 20.2730u {vt+0.06500}
-+ 21.4730u {vt-0.03700} 21.6730u {vt+0.0588} 22.2903u {vt+0.06562} 23.4903u {vt-0.03638}
-+ 23.6903u {vt+0.0588})
++ {0*per} {vlow} {0*per+0.2u} {vhigh+0*rise}
++ {1*per} {vlow} {1*per+0.2u} {vhigh+1*rise}
++ {2*per} {vlow} {2*per+0.2u} {vhigh+2*rise}
++ {3*per} {vlow} {3*per+0.2u} {vhigh+3*rise}
++ {4*per} {vlow} {4*per+0.2u} {vhigh+4*rise}
++ {5*per} {vlow} {5*per+0.2u} {vhigh+5*rise}
++ {6*per} {vlow} {6*per+0.2u} {vhigh+6*rise}
++ {7*per} {vlow} {7*per+0.2u} {vhigh+7*rise}
++ {8*per} {vlow} {8*per+0.2u} {vhigh+8*rise}
++ {9*per} {vlow} {9*per+0.2u} {vhigh+9*rise}
++ {10*per} {vlow} {10*per+0.2u} {vhigh+10*rise}
++ {11*per} {vlow} {11*per+0.2u} {vhigh+11*rise} {11*per+per} {vlow}
++ )
 
 * the comparator with its output wiring load and the pin receiver of top.sp,
 * whose output the sequencer model's input bridge reads
@@ -45,7 +53,10 @@ arx     [cmp_i] [cmp_d] seq_receive
 aload   cmp_d cmp_n load
 .model load d_inverter (rise_delay=1n fall_delay=1n)
 
-.tran 20n 24.3u 0 {tmax}
+* fine steps at every trip: OUT held low keeps the window's counter unstarted
+xsteps  vint vth cmp_i 0 trip_steps
+
+.tran 20n {12*per+0.5u} 0 {tmax}
 
 .control
 save v(vint) v(vth) v(cmp_i)

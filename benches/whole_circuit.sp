@@ -58,4 +58,8 @@ cout    out 0 10p
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
 
 .include benches/setting.sp
+
+* fine steps through the trips that end a phase, reading the circuit only
+.include benches/trip_steps.sp
+xsteps  xdut.vint xdut.vth xdut.cmp_i out trip_steps
 .tran 20n {tstop} 0 {tmax}

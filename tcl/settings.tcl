@@ -8,11 +8,10 @@
 # post script benches/conversion_post.tcl is run again on each run's
 # conversion.dat, so both settings are read by the same script whichever
 # one wrote their logs. For each run it prints the main M3 error (read from
-# the integrator ramp) and the one read from OUT's edges on both settings,
+# OUT's edges) and the one read from the integrator ramp on both settings,
 # the differences of the two settings' M3 in ppm FS, and each run's CPU. It
-# exits 1 when the main figure's difference exceeds 30 ppm FS, or when a
-# run is missing or its post script fails. The OUT reading's difference is
-# printed beside and marked where it exceeds 30 ppm FS.
+# exits 1 when the main figure's difference exceeds 20 ppm FS or the ramp
+# reading's exceeds 30, or when a run is missing or its post script fails.
 package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
@@ -20,7 +19,8 @@ set root [file dirname $here]
 source [file join $here frontend.tcl]
 source [file join $here cputable.tcl]
 
-set limit_ppm 30.0
+set limit_ppm      20.0
+set ramp_limit_ppm 30.0
 
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh tcl/settings.tcl RECORD CORNER ..."
@@ -47,7 +47,7 @@ proc run_figures {folder} {
         error "the post script failed in $folder: $output"
     }
     set figures [frontend::figures $output]
-    foreach name {m3 m3_out m3_error_ppm m3_out_error_ppm} {
+    foreach name {m3 m3_ramp m3_error_ppm m3_ramp_error_ppm} {
         if {![dict exists $figures $name]} {
             error "the post script printed no $name in $folder"
         }
@@ -58,7 +58,7 @@ proc run_figures {folder} {
 
 set failed 0
 puts [format "%-8s %-10s | %-17s | %-17s | %-17s | %s" corner imbalance \
-    "deck ramp / OUT" "reference" "|dM3| ramp / OUT" "CPU deck / reference (s)"]
+    "deck OUT / ramp" "reference" "|dM3| OUT / ramp" "CPU deck / reference (s)"]
 foreach corner [lrange $argv 1 end] {
     set runs [file join $record deck spec]
     set folders [lsort [glob -nocomplain -directory $runs -type d */${corner}_imbalance_*]]
@@ -82,23 +82,23 @@ foreach corner [lrange $argv 1 end] {
             exit 1
         }
         set differences {}
-        foreach name {m3 m3_out} {
+        foreach name {m3 m3_ramp} {
             lappend differences [expr {abs([dict get $deck $name] - [dict get $reference $name]) / $frontend::full_scale * 1e6}]
         }
-        lassign $differences main out
-        if {$main > $limit_ppm} {
+        lassign $differences main ramp
+        if {$main > $limit_ppm || $ramp > $ramp_limit_ppm} {
             set failed 1
         }
-        set marks "[expr {$main > $limit_ppm ? { main over} : {}}][expr {$out > $limit_ppm ? { OUT over} : {}}]"
+        set marks "[expr {$main > $limit_ppm ? { OUT over} : {}}][expr {$ramp > $ramp_limit_ppm ? { ramp over} : {}}]"
         puts [format "%-8s %-10s | %7.1f / %7.1f | %7.1f / %7.1f | %7.1f / %7.1f | %.0f / %.0f%s" \
             $corner $imbalance \
-            [dict get $deck m3_error_ppm] [dict get $deck m3_out_error_ppm] \
-            [dict get $reference m3_error_ppm] [dict get $reference m3_out_error_ppm] \
-            $main $out [dict get $deck cpu] [dict get $reference cpu] $marks]
+            [dict get $deck m3_error_ppm] [dict get $deck m3_ramp_error_ppm] \
+            [dict get $reference m3_error_ppm] [dict get $reference m3_ramp_error_ppm] \
+            $main $ramp [dict get $deck cpu] [dict get $reference cpu] $marks]
     }
 }
 if {$failed} {
-    puts "settings: a difference of the main figure exceeds $limit_ppm ppm FS"
+    puts "settings: a difference exceeds $limit_ppm ppm FS on OUT or $ramp_limit_ppm on the ramp"
     exit 1
 }
-puts "settings: every difference of the main figure is within $limit_ppm ppm FS"
+puts "settings: every difference is within $limit_ppm ppm FS on OUT and $ramp_limit_ppm on the ramp"
