@@ -127,6 +127,34 @@ trips: all
 	$(TRIP_AT) --out $(RECORDS)/trips/deck
 	$(TRIP_AT) --out $(RECORDS)/trips/reference -D standin_extra="$(TRIP_REFERENCE)"
 
+# design review finding 23: stand-in conversions at points off the tuned
+# ones, one a line of POINT:IMBALANCE:CLOCK_SHIFT:IREF_SCALE:RLEAD, with the
+# process, supply and temperature of POINT in benches/soak.toml, on the
+# decks' setting; tcl/soak.tcl fails unless every one runs through and
+# decodes.
+SOAK_CONFIG := benches/soak.toml
+SOAK_JOBS   ?= 6
+SOAK_POINTS := soak_01:0.013:0.1:0.9:30 \
+              soak_02:-0.017:-0.1:1.1:50 \
+              soak_03:0.005:0.1:1.1:20 \
+              soak_04:0.02:-0.1:0.9:10 \
+              soak_05:0.019:-0.1:0.9:50 \
+              soak_06:-0.011:0.1:0.9:10 \
+              soak_07:0.007:0.05:1.05:40 \
+              soak_08:-0.004:-0.05:0.95:25 \
+              soak_09:-0.019:-0.1:1.1:50 \
+              soak_10:0.015:0.1:1.1:15 \
+              soak_11:-0.009:0.1:0.9:50 \
+              soak_12:0.001:-0.1:0.9:35 \
+              soak_13:0.02:0.1:1.1:10
+SOAK_NAMES  := $(foreach point,$(SOAK_POINTS),$(firstword $(subst :, ,$(point))))
+
+soak: all
+	mkdir -p $(RECORDS)/soak
+	printf '%s\n' $(SOAK_POINTS) | xargs -P $(SOAK_JOBS) -I POINT sh -c \
+	  'IFS=:; set -- POINT; signoff sim $(SOAK_CONFIG) standin_record --corner $$1 --samples 0 --at imbalance=$$2 --at clock_shift=$$3 --at iref_scale=$$4 --at rlead=$$5 --out $(RECORDS)/soak/$$1 > $(RECORDS)/soak/$$1.log 2>&1' || true
+	tclsh tcl/soak.tcl $(RECORDS)/soak $(SOAK_NAMES) > $(RECORDS)/soak/soak.txt; status=$$?; cat $(RECORDS)/soak/soak.txt; exit $$status
+
 # Size of each mechanism of the model at the three corners: the model bench,
 # then tcl/mechanisms.tcl on its parameter files, one mechanism off at a time.
 MECHANISM_CORNERS := tt ss_cold ff_hot

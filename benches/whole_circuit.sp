@@ -1,7 +1,11 @@
 * ---------------------------------------------------------------------------
 * whole_circuit.sp  top level with fixture, supplies and logic inputs
 * ---------------------------------------------------------------------------
-* The including deck sets imbalance, ccable, trelease and tstop.
+* The including deck sets imbalance, ccable, trelease and tstop. The soak
+* moves the clock, IREF and the leads off their tuned values.
+.param clock_shift = 0
+.param iref_scale  = 1
+.param rlead       = 10
 .include spice/top.sp
 .include benches/bridge_fixture.sp
 
@@ -13,14 +17,14 @@ vddd    vddd 0 {vddd}
 
 * reference current from its own source, with source impedance and pin load
 vref    vref 0 {vdd}
-iref    vref iref 10u
+iref    vref iref {10u*iref_scale}
 riref   vref iref 10meg
 ciref   iref 0    2p
 
 * ---------------------------------------------------------------------------
 * Bridge fixture
 * ---------------------------------------------------------------------------
-xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x={imbalance} vbridge={vdd} ccable={ccable}
+xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x={imbalance} vbridge={vdd} ccable={ccable} rlead={rlead}
 
 * ---------------------------------------------------------------------------
 * Logic inputs
@@ -33,9 +37,11 @@ ren     en_src   en    1k
 rfast   fast_src fast  1k
 
 * The sequencer is a digital model, so its clock comes from a digital source.
-vclk    clk_ctl 0 0
+* Its control sets the frequency to 4 MHz times 1 + clock_shift, because
+* d_osc takes no parameter in its arrays.
+vclk    clk_ctl 0 {clock_shift}
 aclk    clk_ctl clk_d clock_source
-.model clock_source d_osc (cntl_array=[-1 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+.model clock_source d_osc (cntl_array=[-1 1] freq_array=[0 8e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 
 * ---------------------------------------------------------------------------
 * Device
