@@ -117,7 +117,18 @@ foreach imbalance $imbalances {
         fail "model run at $imbalance: $output"
     }
     textfile::write [file join $folder model_$tag.log] $output
-    if {[catch {frontend::conversion [frontend::rises $output] $imbalance} result]} {
+
+    # The first frame after the start must be the one that decodes.
+    if {[catch {
+        set rises [frontend::rises $output]
+        set first [dict get [outdecode::decode $rises] first]
+    } message]} {
+        fail "model run at $imbalance: $message"
+    }
+    if {$first != 0} {
+        fail "model run at $imbalance: the first frame after the start does not decode, the frame starts at edge $first"
+    }
+    if {[catch {frontend::conversion $rises $imbalance} result]} {
         fail "model run at $imbalance: $result"
     }
 

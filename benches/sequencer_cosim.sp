@@ -13,7 +13,7 @@ sequencer co-simulation against an integrator stand-in
 
 * first node of each list is the most significant bit
 aseq [clk rst_n en fast cmp]
-+    [out_pin power_down s up_open dn sel4 sel3 sel2 sel1
++    [released out_pin power_down s up_open dn sel4 sel3 sel2 sel1
 +     tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0] sequencer
 
 * ---------------------------------------------------------------------------
@@ -44,7 +44,11 @@ cint   vint 0 16p
 iint   vint 0 1.3u
 bpump  0 vint i = v(dn_a) / {vddd} * (4.184u + 0.5254u * (v(sel1_a) + v(sel2_a) + v(sel3_a) + v(sel4_a)) / {vddd})
 vth    vth  0 1.2
-.ic v(vint)=1.5
+.ic v(vint)=0.5
+
+* The park holds Vint at VCM (0.5 V) through 1 kOhm, a 16 ns pole against
+* Cint, until released rises.
+bpark  0 vint i = (1 - v(released_a) / {vddd}) * (0.5 - v(vint)) * 1m
 
 * comparator, high while Vint is below Vth
 acmp [%vd(vth vint)] [cmp] comparator
@@ -54,8 +58,8 @@ acmp [%vd(vth vint)] [cmp] comparator
 * Outputs
 * ---------------------------------------------------------------------------
 
-aout [out_pin power_down s up_open dn sel4 sel3 sel2 sel1 cmp]
-+    [out_a power_down_a s_a up_open_a dn_a sel4_a sel3_a sel2_a sel1_a cmp_a] logic_out
+aout [released out_pin power_down s up_open dn sel4 sel3 sel2 sel1 cmp]
++    [released_a out_a power_down_a s_a up_open_a dn_a sel4_a sel3_a sel2_a sel1_a cmp_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * ---------------------------------------------------------------------------
@@ -63,22 +67,31 @@ aout [out_pin power_down s up_open dn sel4 sel3 sel2 sel1 cmp]
 * ---------------------------------------------------------------------------
 
 .control
-save v(vint) v(cmp_a) v(out_a) v(s_a) v(up_open_a) v(dn_a)
+save v(vint) v(cmp_a) v(out_a) v(s_a) v(up_open_a) v(dn_a) v(released_a)
 
 * The bridges see the comparator crossing only at timepoints, so the step
 * is held to 5 ns, which keeps the ratio within 1e-3 of 4.
-tran 5n 960u 0 5n uic
+tran 5n 1010u 0 5n uic
+
+* The start (wait, recovery dumps, priming interval) comes before OUT's
+* first rise, so the steps are counted from 100 ns before it, which takes
+* in the trip that makes it.
+let half = 0.5
+meas tran t_out1 when v(out_a) = half rise=1
+meas tran t_released when v(released_a) = half rise=1
+let framed = t_out1 - 100n
+let start_us = (t_out1 - t_released) * 1e6
+echo "start_us = $&start_us"
 
 * steps of the fifth interval, logic threshold 0.5 V at every corner
-let half = 0.5
-meas tran t_trip  when v(cmp_a) = half rise=5
-meas tran t_s_on  when v(s_a)   = half rise=5
-meas tran t_dump  when v(dn_a)  = half rise=5
-meas tran t_up_off when v(up_open_a) = half rise=5
-meas tran t_s_off when v(s_a)   = half fall=5
-meas tran t_dn_off when v(dn_a) = half fall=5
-meas tran t_up_on when v(up_open_a) = half fall=5
-meas tran t_next  when v(s_a)   = half rise=6
+meas tran t_trip  when v(cmp_a) = half td=$&framed rise=5
+meas tran t_s_on  when v(s_a)   = half td=$&framed rise=5
+meas tran t_dump  when v(dn_a)  = half td=$&framed rise=5
+meas tran t_up_off when v(up_open_a) = half td=$&framed rise=5
+meas tran t_s_off when v(s_a)   = half td=$&framed fall=5
+meas tran t_dn_off when v(dn_a) = half td=$&framed fall=5
+meas tran t_up_on when v(up_open_a) = half td=$&framed fall=5
+meas tran t_next  when v(s_a)   = half td=$&framed rise=6
 
 let trip_to_s_ns      = (t_s_on - t_trip) * 1e9
 let s_to_dump_ns      = (t_dump - t_s_on) * 1e9
@@ -97,7 +110,6 @@ echo "sample_ns = $&sample_ns"
 
 * OUT rises at the offset start, its half, the signal, the reference and
 * the next offset start
-meas tran t_out1 when v(out_a) = half rise=1
 meas tran t_out3 when v(out_a) = half rise=3
 meas tran t_out4 when v(out_a) = half rise=4
 meas tran t_out5 when v(out_a) = half rise=5

@@ -14,7 +14,7 @@ module conversion_tb;
   logic fast;
   logic cmp;
 
-  wire [17:0] control;
+  wire [18:0] control;
 
   sequencer dut (
     .in  ({clk, rst_n, en, fast, cmp}),
@@ -33,23 +33,33 @@ module conversion_tb;
   // ---------------------------------------------------------------------------
 
   // Times in seconds, for the same decoding as the transistor benches.
-  int intervals = 0;
+  // Intervals count from the frame's first edge. The dumps before it
+  // belong to the start.
+  int intervals = 0, start_dumps = 0;
+  bit framed = 1'b0;
 
-  always @(posedge control[17])
+  always @(posedge control[18])
+    $display("released %.12e", $realtime * 1.0e-9);
+
+  always @(posedge control[17]) begin
+    framed = 1'b1;
     $display("rise %.12e", $realtime * 1.0e-9);
+  end
 
   always @(posedge cmp)
     $display("trip %.12e", $realtime * 1.0e-9);
 
   always @(posedge control[15])
-    intervals++;
+    if (framed) intervals++;
+    else        start_dumps++;
 
   // ---------------------------------------------------------------------------
   // Run
   // ---------------------------------------------------------------------------
 
-  // One frame after the reset release and the start of the next, as the
-  // reduced-conversion bench. RST_N is released at 1 us, as in that bench.
+  // The first frame after the reset release and the start of the next, as
+  // the reduced-conversion bench. RST_N is released at 1 us, as in that
+  // bench.
   int n, fast_arg;
 
   initial begin
@@ -68,6 +78,7 @@ module conversion_tb;
     join_any
     if (intervals != 3 * n + 2)
       $fatal(1, "conversion_tb: %0d intervals by %0.1f ms", intervals, $realtime * 1.0e-6);
+    $display("start_dumps %0d", start_dumps);
     $display("intervals %0d", intervals);
     $finish(0);
   end

@@ -5,7 +5,7 @@
 // ---------------------------------------------------------------------------
 
 module frontend (
-  input  logic [17:0] control,
+  input  logic [18:0] control,
   output logic        cmp
 );
 
@@ -272,11 +272,14 @@ module frontend (
 
   // Vint is its settled value at t_at, falling at Iint/Cint, less a
   // settling error that the OTA works off by slewing and then exponentially.
+  // While parked, the T-switch holds Cint cleared and Iint flows into the
+  // OTA, so Vint stays where the park put it.
   real vint_at, t_at, error_at;
   bit  biased = 1'b1;
+  bit  parked = 1'b1;
 
   function automatic real ramp_slope();  // V/ns
-    return biased ? iint / cint * 1.0e-9 : 0.0;
+    return (biased && !parked) ? iint / cint * 1.0e-9 : 0.0;
   endfunction
 
   function automatic real settled(real t);
@@ -431,21 +434,33 @@ module frontend (
 
   // The lines are read from control itself inside the process. Wires
   // derived from it would update after the process has run.
-  logic       power_down, s, up_open, dn;
+  logic       released, power_down, s, up_open, dn;
   logic [4:1] sel;
   logic [8:0] tap;
 
-  logic [17:0] previous = '0;
+  logic [18:0] previous = '0;
+
+  // Vint as it is now, with the ramp and the settling taken up
+  task automatic rebase();
+    vint_at  = vint_now();
+    error_at = 0.0;
+    t_at     = $realtime;
+  endtask
 
   always @(control) begin
     wait (loaded);
+    released = control[18];
     {power_down, s, up_open, dn, sel, tap} = control[16:0];
 
+    // the release comes with the first s and is taken before it
+    if (released && !previous[18]) begin
+      rebase();
+      parked = 1'b0;
+    end
+
     if (power_down != previous[16]) begin
-      vint_at  = vint_now();
-      error_at = 0.0;
-      t_at     = $realtime;
-      biased   = !power_down;
+      rebase();
+      biased = !power_down;
     end
 
     if (s && !previous[15])
@@ -468,6 +483,12 @@ module frontend (
 
     if (!up_open && (previous[14] || sel != previous[12:9] || tap != previous[8:0]))
       select(sel, tap);
+
+    // the park comes with the reset of every other line and is taken last
+    if (!released && previous[18]) begin
+      set_vint(vcm);
+      parked = 1'b1;
+    end
 
     previous = control;
     -> wake;
@@ -524,8 +545,8 @@ module frontend (
     load(path);
     bridge_and_divider();
 
-    // just above the threshold, as the transistor benches start
-    vint_at  = vth + 0.3;
+    // parked, as the transistor benches start
+    vint_at  = vcm;
     error_at = 0.0;
     t_at     = 0.0;
     loaded   = 1'b1;

@@ -4,7 +4,7 @@
 
 module sequencer (
   input  logic [4:0]  in,
-  output logic [17:0] out
+  output logic [18:0] out
 );
 
   // ---------------------------------------------------------------------------
@@ -24,6 +24,17 @@ module sequencer (
   localparam logic [4:0] SELECT    = 5'd13;
   localparam logic [4:0] READY     = 5'd21;
 
+  // Clocks from the reset release to the first interval. 80 clocks are
+  // 18.2 us even with the clock 10 % fast, past the 16 us that the bias and
+  // VCM need to settle after EN.
+  localparam logic [6:0] WAIT      = 7'd80;
+
+  // start steps after a release
+  localparam logic [1:0] RECOVERY  = 2'd0;
+  localparam logic [1:0] RECOVERED = 2'd1;
+  localparam logic [1:0] PRIMING   = 2'd2;
+  localparam logic [1:0] RUNNING   = 2'd3;
+
   // ---------------------------------------------------------------------------
   // Ports
   // ---------------------------------------------------------------------------
@@ -32,14 +43,15 @@ module sequencer (
 
   assign {clk, rst_n, en, fast, cmp} = in;
 
-  logic       out_pin, power_down, s, up_open, dn;
+  logic       released, out_pin, power_down, s, up_open, dn;
   logic [4:1] sel;
   logic [8:0] tap;
 
-  // UP is kept and sent as its complement, so every output of the parked
-  // state is zero. d_cosim and Verilator start from zeros before the first
-  // reset edge, and the analog side then sees no glitch.
-  assign out = {out_pin, power_down, s, up_open, dn, sel, tap};
+  // UP is kept and sent as its complement, and PARK as released, so every
+  // output of the parked state is zero. d_cosim and Verilator start from
+  // zeros before the first reset edge, and the analog side then sees no
+  // glitch.
+  assign out = {released, out_pin, power_down, s, up_open, dn, sel, tap};
 
   // ---------------------------------------------------------------------------
   // Reset
@@ -104,16 +116,21 @@ module sequencer (
   // Interval selection
   // ---------------------------------------------------------------------------
 
-  logic [1:0] phase, phase_next;
+  logic [1:0] phase, phase_next, start_step;
   logic [9:0] count, count_next;
-  logic       fast_mode, last_interval;
+  logic       fast_mode, last_interval, recovering;
 
   assign last_interval = fast_mode ? &count[4:0] : &count;
+  assign recovering    = start_step == RECOVERY || start_step == RECOVERED;
 
+  // Until the frame runs, every selection is that of offset interval 0.
   always_comb begin
     phase_next = phase;
     count_next = count + 10'd1;
-    if (last_interval) begin
+    if (start_step != RUNNING) begin
+      phase_next = OFFSET;
+      count_next = '0;
+    end else if (last_interval) begin
       count_next = '0;
       case (phase)
         OFFSET:  phase_next = SIGNAL;
@@ -152,10 +169,12 @@ module sequencer (
   // ---------------------------------------------------------------------------
 
   logic [4:0] seq_clock, seq_clock_next;
-  logic       start, clearing, waiting;
+  logic [6:0] wait_count;
+  logic       start, clearing, waiting, waited;
 
   assign seq_clock_next = seq_clock + 5'd1;
-  assign start          = trip_sync[1] && seq_clock == READY;
+  assign waited         = wait_count == WAIT;
+  assign start          = trip_sync[1] && seq_clock == READY && waited;
   assign waiting        = seq_clock > SELECT;
 
   // The clear is skipped while CMP is still high, so an integrator below
@@ -165,6 +184,9 @@ module sequencer (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       seq_clock  <= SELECT;
+      wait_count <= '0;
+      released   <= 1'b0;
+      start_step <= RECOVERY;
       s          <= 1'b0;
       up_open    <= 1'b0;
       dn         <= 1'b0;
@@ -173,10 +195,19 @@ module sequencer (
       phase      <= OFFSET;
       count      <= '0;
       fast_mode  <= 1'b1;
-      level_next <= 1'b1;
+      level_next <= 1'b0;
       clear_n    <= 1'b0;
       trip_force <= 1'b0;
     end else begin
+
+      // wait and park
+      if (!waited)
+        wait_count <= wait_count + 7'd1;
+
+      // PARK falls with the first s, so VINT has no time to ramp down
+      // before S2 first closes. With CMP already low the wait ends at once.
+      if (start || (waited && !cmp_sync[1]))
+        released <= 1'b1;
 
       // step counter
       if (start)
@@ -209,8 +240,22 @@ module sequencer (
         count      <= count_next;
         sel        <= select_caps(phase_next, count_next[1:0]);
         tap        <= select_tap(phase_next, count_next[4:2]);
-        level_next <= level_new;
+        level_next <= level_new && !recovering;
       end
+
+      // The recovery dumps hold OUT low and count nothing. The first
+      // interval whose clear finds CMP low ends them, and its trip starts
+      // one priming interval, so the frame's first edge comes from a
+      // genuine trip after an ordinary dump and ramp.
+      if (clearing && start_step == RECOVERY)
+        start_step <= RECOVERED;
+
+      if (seq_clock_next == SELECT)
+        case (start_step)
+          RECOVERED: start_step <= PRIMING;
+          PRIMING:   start_step <= RUNNING;
+          default:   ;
+        endcase
 
       // trip latch control
       clear_n <= !clearing;

@@ -74,6 +74,18 @@ test scaled-cancels {Iint, Cint, C_X and each Ci doubled cancel in M3} -body {
         [expr {abs([dict get $scaled frame_s] / [dict get $base frame_s] - 1) < 0.01}]
 } -result {1 1}
 
+# The park holds Vint at VCM, below VTH, so the start needs recovery dumps
+# and a priming interval. OUT's first edge is the frame's first, after the
+# wait of 16 us at least.
+test start-first-frame {the first frame after the start decodes, after the wait} -body {
+    set output [reduced [parameters start {}]]
+    regexp -line {^released (\S+)$} $output -> released
+    regexp -line {^start_dumps (\d+)$} $output -> dumps
+    set rises [frontend::rises $output]
+    list [dict get [outdecode::decode $rises] first] [expr {$released >= 17e-6}] \
+        [expr {[lindex $rises 0] - $released > 0}] [expr {$dumps >= 2}]
+} -result {0 1 1 1}
+
 # ---------------------------------------------------------------------------
 # Bad inputs
 # ---------------------------------------------------------------------------

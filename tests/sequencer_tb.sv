@@ -19,6 +19,14 @@ module sequencer_tb;
   localparam int  SIGNAL    = 1;
   localparam int  REFERENCE = 2;
 
+  // start after a release
+  localparam int  WAIT      = 80;         // clocks from the reset release to the first interval
+  localparam real SETTLING  = 16_000.0;   // ns from the release of RST_N and EN, bias and VCM
+  localparam int  RECOVERY  = 0;
+  localparam int  RECOVERED = 1;
+  localparam int  PRIMING   = 2;
+  localparam int  RUNNING   = 3;
+
   // ---------------------------------------------------------------------------
   // Device under test
   // ---------------------------------------------------------------------------
@@ -34,13 +42,14 @@ module sequencer_tb;
 
   wire cmp = (cmp_model & ~mask) | spike;
 
-  wire [17:0] out;
+  wire [18:0] out;
 
   sequencer dut (
     .in  ({clk, rst_n, en, fast, cmp}),
     .out (out)
   );
 
+  wire       released = out[18];
   wire       out_pin = out[17];
   wire       ena     = !out[16];
   wire       running = dut.reset_n;
@@ -95,6 +104,10 @@ module sequencer_tb;
 
   int model_phase = OFFSET, model_count = 0, model_n = 32;
 
+  // The recovery ends at the first clear that finds CMP low, and one
+  // priming interval follows before the frame runs.
+  int start_step = RECOVERY;
+
   // ---------------------------------------------------------------------------
   // Bookkeeping
   // ---------------------------------------------------------------------------
@@ -104,6 +117,11 @@ module sequencer_tb;
   int  restart = 0, seq_index = 0;
   int  trip_edge = -100, last_start = -100;
   real last_start_time = 0.0;
+
+  // start of the present restart
+  int  start_dumps = 0, framed_trips = 0;
+  real request_time = 0.0, release_time = 0.0, first_edge_time = 0.0;
+  bit  framed = 1'b0;
 
   task automatic fail(string what);
     errors++;
@@ -130,15 +148,22 @@ module sequencer_tb;
     end
 
   // reset and restart
+  wire request = rst_n & en;
+
+  always @(posedge request) request_time = $realtime;
+
   always @(running)
     if (!running) begin
       model_phase = OFFSET;
       model_count = 0;
+      start_step  = RECOVERY;
     end else begin
-      // the first start is due 9 clocks after the reset release at the earliest
+      // the first start is due WAIT + 1 clocks after the reset release
       restart++;
-      seq_index  = 0;
-      last_start = edges - 13;
+      seq_index   = 0;
+      start_dumps = 0;
+      framed      = 1'b0;
+      last_start  = edges + WAIT + 1 - 22;
       last_start_time = $realtime;
     end
 
@@ -153,20 +178,57 @@ module sequencer_tb;
       unknown_outputs++;
       fail($sformatf("unknown output %b", out));
     end
-    else if (!running && {out[17], out[15:0]} !== 17'b0_0000_0000_0000_0000)
+    else if (!running && {out[18:17], out[15:0]} !== 18'b0)
       fail($sformatf("outputs not parked in reset: %b", out));
     else if (ena !== en)
       fail($sformatf("bias enable %b with EN %b", ena, en));
   end
+
+  // PARK ends with the first s, or on a clock that found CMP low two
+  // clocks before, and never inside the settling time
+  logic [1:0] cmp_history = 2'b11;
+
+  always @(posedge clk) begin : park_check
+    logic cmp_before, parked_before;
+
+    cmp_before    = cmp_history[1];
+    cmp_history   = {cmp_history[0], cmp};
+    parked_before = released === 1'b0;
+    #1;
+    if (parked_before && released === 1'b1) begin
+      release_time = $realtime;
+      if ($realtime - request_time < SETTLING)
+        fail($sformatf("PARK released %0.2f us after the release", ($realtime - request_time) / 1000.0));
+      if (s !== 1'b1 && cmp_before !== 1'b0)
+        fail("PARK released without s and with CMP high");
+    end
+  end
+
+  // OUT is low from the release to the frame's first edge, which is a rise
+  // no sooner than the settling time after the release
+  always @(posedge out_pin)
+    if (running && !framed) begin
+      framed          = 1'b1;
+      framed_trips    = trips - 1;
+      first_edge_time = $realtime;
+      if (start_step != RUNNING)
+        fail($sformatf("OUT rose in start step %0d", start_step));
+      if ($realtime - request_time < SETTLING)
+        fail($sformatf("first edge %0.2f us after the release", ($realtime - request_time) / 1000.0));
+    end
+
+  always @(negedge out_pin)
+    if (running && !framed)
+      fail("OUT fell before the frame's first edge");
 
   // OUT takes the level of the interval that the trip starts
   always @(posedge dut.trip) begin
     trip_edge = edges;
     trips++;
     #0.5;
-    if (out_pin !== expected_level(model_phase, model_count, model_n))
-      fail($sformatf("OUT %b at the trip of phase %0d interval %0d",
-                     out_pin, model_phase, model_count));
+    if (out_pin !== (start_step == RUNNING && expected_level(model_phase, model_count, model_n)))
+      fail($sformatf("OUT %b at the trip of phase %0d interval %0d, start step %0d",
+                     out_pin, model_phase, model_count, start_step));
   end
 
   always @(posedge dut.trip_force) forced++;
@@ -190,7 +252,12 @@ module sequencer_tb;
     last_start      = base;
     last_start_time = $realtime;
     sequences++;
-    seq_index++;
+    if (start_step == RUNNING)
+      seq_index++;
+    else
+      start_dumps++;
+    if (!released)
+      step_fail("s rose while parked");
 
     if (model_phase == OFFSET && model_count == 0)
       model_n = fast ? 32 : 1024;
@@ -223,13 +290,24 @@ module sequencer_tb;
       if (k == 10 && dut.trip !== cmp_seen)
         step_fail($sformatf("trip latch %b after the clear with CMP %b", dut.trip, cmp_seen));
 
+      if (k == 10 && start_step == RECOVERY && !cmp_seen)
+        start_step = RECOVERED;
+
+      // the start keeps offset interval 0 selected
       if (k == 13) begin
-        model_count++;
-        if (model_count == model_n) begin
-          model_count = 0;
-          model_phase = (model_phase == OFFSET) ? SIGNAL :
-                        (model_phase == SIGNAL) ? REFERENCE : OFFSET;
-        end
+        case (start_step)
+          RECOVERED: start_step = PRIMING;
+          PRIMING:   start_step = RUNNING;
+          RUNNING: begin
+            model_count++;
+            if (model_count == model_n) begin
+              model_count = 0;
+              model_phase = (model_phase == OFFSET) ? SIGNAL :
+                            (model_phase == SIGNAL) ? REFERENCE : OFFSET;
+            end
+          end
+          default: ;
+        endcase
         sel_held = expected_sel(model_phase, model_count);
         tap_held = expected_tap(model_phase, model_count);
       end
@@ -311,21 +389,21 @@ module sequencer_tb;
     errors = 0;
   endtask
 
-  // After a restart, frame 1 must decode with the right M3. Frame 0 holds
-  // the recovery and is reported, not judged.
+  // After a restart, the first frame and the next must decode with the
+  // right M3.
   task automatic judge_restart(string what);
-    int  first, misses;
-    real ratio;
+    int  misses;
+    real first_ratio, ratio;
 
     run_to(2 * 96 + 1);
-    decode(0, 32, first, ratio);
+    decode(0, 32, misses, first_ratio);
+    if (misses != 0 || !ratio_ok(first_ratio))
+      fail($sformatf("frame 0 %s: %0d misses, ratio %0.7f", what, misses, first_ratio));
     decode(96, 32, misses, ratio);
     if (misses != 0 || !ratio_ok(ratio))
       fail($sformatf("frame 1 %s: %0d misses, ratio %0.7f", what, misses, ratio));
-    if (first != 0)
-      report($sformatf("frame 0 discarded, frame 1 ratio %0.7f", ratio));
-    else
-      report($sformatf("frame 0 decoded, frame 1 ratio %0.7f", ratio));
+    report($sformatf("%0d start dumps, edge at %0.1f us, ratios %0.7f %0.7f", start_dumps,
+                     (first_edge_time - request_time) / 1000.0, first_ratio, ratio));
   endtask
 
   // A hang counts as a failure of the case in progress.
@@ -361,26 +439,25 @@ module sequencer_tb;
     #1.0;
     if ($isunknown(out))
       unknown_outputs++;
-    if ($isunknown(out) || out !== {1'b0, !en, 16'b0000_0000_0000_0000})
+    if ($isunknown(out) || out !== {2'b00, !en, 16'b0000_0000_0000_0000})
       fail($sformatf("outputs at reset %b", out));
     repeat (3) @(posedge clk);
     en    = 1'b0;
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
     #1.0;
-    if (out !== 18'b01_0000_0000_0000_0000)
+    if (out !== 19'b001_0000_0000_0000_0000)
       fail($sformatf("outputs with EN low %b", out));
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     repeat (12) @(posedge clk);
     report("RST_N low, then EN low");
 
     // two fast frames
     current = "fast frames: offset, signal, reference";
-    reset_and_run(analog.vth + 0.3);
-    trips_before = trips;
+    reset_and_run(analog.vcm);
     run_to(2 * 96);
     settle_on_start();
-    if (trips - trips_before != seq_index)
+    if (trips - framed_trips != seq_index)
       fail($sformatf("%0d trips for %0d intervals", trips - trips_before, seq_index));
     decode(0, 32, misses, ratio);
     if (misses != 0 || !ratio_ok(ratio))
@@ -392,7 +469,7 @@ module sequencer_tb;
 
     // double pulse at a trip
     current = "cmp double pulse 20 ns apart";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(40);
     settle_on_start();
     trips_before = trips;
@@ -412,7 +489,7 @@ module sequencer_tb;
     // A trip pulse of 60 ns, after which the comparator stays low until
     // the dump, or for 10 us when no dump comes.
     current = "cmp single 60 ns pulse";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(50);
     settle_on_start();
     trips_before = trips;
@@ -436,7 +513,7 @@ module sequencer_tb;
 
     // spurious pulse in step 9
     current = "cmp spurious 60 ns pulse while sampling";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(45);
     settle_on_start();
     #6000.0 spike = 1'b1;
@@ -449,7 +526,7 @@ module sequencer_tb;
 
     // comparator edge while the clear is applied, then CMP high for 20 us
     current = "cmp rising inside the latch clear";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(10);
     forced_before = forced;
     @(posedge s);
@@ -468,7 +545,7 @@ module sequencer_tb;
     // Vint while the bias is off, so it is put at the low rail, the worst
     // place that the integrator can be left in.
     current = "EN pulse mid-phase, integrator at its low rail";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(32 + 12);
     @(posedge dut.trip);
     #1000.0 en = 1'b0;
@@ -480,7 +557,7 @@ module sequencer_tb;
 
     // RST_N low for 2 us in signal interval 20
     current = "RST_N pulse mid-phase";
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     run_to(32 + 20);
     @(posedge s);
     #3000.0 rst_n = 1'b0;
@@ -499,14 +576,50 @@ module sequencer_tb;
     reset_and_run(analog.vint_high);
     judge_restart("after the start");
 
+    // The park holds Vint at VCM, so CMP is high at the release and the
+    // recovery dumps come back to back.
+    current = "start with CMP high at the release";
+    reset_and_run(analog.vcm);
+    if (!cmp)
+      fail("CMP low with Vint parked at VCM");
+    judge_restart("after the start");
+    if (start_dumps < 2)
+      fail($sformatf("%0d start dumps, a recovery and a priming interval at least", start_dumps));
+
+    // RST_N low for 20 us with EN high. The model's park holds Vint, so it
+    // is put at the low rail, where a park without the T-switch leaves it.
+    current = "start at the low rail after a long RST_N";
+    rst_n = 1'b0;
+    en    = 1'b1;
+    #10_000.0 analog.set_vint(analog.vint_low);
+    #10_000.0;
+    if (released !== 1'b0)
+      fail("PARK not asserted in reset");
+    rst_n = 1'b1;
+    wait (running);
+    judge_restart("after the start");
+
+    // EN low for 20 us with RST_N high, from a running frame
+    current = "start by EN";
+    reset_and_run(analog.vcm);
+    run_to(20);
+    @(posedge s);
+    #2000.0 en = 1'b0;
+    #20_000.0;
+    if (released !== 1'b0 || ena !== 1'b0)
+      fail("PARK not asserted or bias on with EN low");
+    en = 1'b1;
+    wait (running);
+    judge_restart("after EN");
+
     // FAST toggled 3 us into the first interval of every phase
     current = "FAST toggled at each phase boundary";
     fast = 1'b1;
-    reset_and_run(analog.vth + 0.3);
+    reset_and_run(analog.vcm);
     fork
       forever begin
         @(posedge s);
-        if (model_count == 0)
+        if (model_count == 0 && start_step == RUNNING)
           #3000.0 fast = ~fast;
       end
       run_to(96 + 3072 + 96 + 1);
