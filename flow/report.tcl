@@ -38,9 +38,22 @@ read_spef  $report_dir/$corner.spef
 report_parasitic_annotation -report_unannotated > $report_dir/$corner.annotation
 set annotation [read [set channel [open $report_dir/$corner.annotation]]]
 close $channel
-if {![regexp {Found 0 unannotated drivers} $annotation]
-    || ![regexp {Found 0 partially unannotated drivers} $annotation]} {
-  error "nets without parasitics at the $corner corner"
+
+# CTS balances the tree with dummy loads whose outputs stay unconnected.
+# Such a driver has no net to annotate, so only drivers on a net count.
+set unannotated {}
+foreach line [split $annotation \n] {
+  if {[regexp {^\s+(\S+)/([^/\s]+)\s*$} $line -> inst_name term_name]} {
+    set inst [[ord::get_db_block] findInst $inst_name]
+    if {$inst eq "NULL" || [[$inst findITerm $term_name] getNet] ne "NULL"} {
+      lappend unannotated $inst_name/$term_name
+    }
+  }
+}
+if {![regexp {Found \d+ unannotated drivers} $annotation]
+    || ![regexp {Found \d+ partially unannotated drivers} $annotation]
+    || [llength $unannotated] > 0} {
+  error "nets without parasitics at the $corner corner: [join $unannotated {, }]"
 }
 
 # ---------------------------------------------------------------------------

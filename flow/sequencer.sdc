@@ -14,9 +14,9 @@ set en_port    [get_ports {in[2]}]
 set fast_port  [get_ports {in[1]}]
 set cmp_port   [get_ports {in[0]}]
 
-set switch_ports    [get_ports {out[15] out[14] out[13] out[12] out[11] out[10]
-                                out[9]  out[8]  out[7]  out[6]  out[5]  out[4]
-                                out[3]  out[2]  out[1]  out[0]}]
+set switch_ports    [get_ports {out[18] out[15] out[14] out[13] out[12] out[11]
+                                out[10] out[9]  out[8]  out[7]  out[6]  out[5]
+                                out[4]  out[3]  out[2]  out[1]  out[0]}]
 set power_down_port [get_ports {out[16]}]
 set out_port        [get_ports {out[17]}]
 
@@ -51,9 +51,10 @@ set_load 0.010 [all_outputs]
 # Output budgets
 # ---------------------------------------------------------------------------
 
-# The switch drivers change level once a step and sample nothing. They are
-# given 50 ns after the clock edge, which leaves the rest of the step for
-# the level shifters and the switches to settle.
+# The switch drivers, the park's T-switch among them, change level once a
+# step and sample nothing. They are given 50 ns after the clock edge, which
+# leaves the rest of the step for the level shifters and the switches to
+# settle.
 set_output_delay -clock clk -max [expr {$clk_period - 50}] $switch_ports
 set_output_delay -clock clk -min 0                         $switch_ports
 
