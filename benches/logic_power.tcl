@@ -33,10 +33,12 @@ set edge_steps 10
 set window_lead 100
 set cmp_delay   80
 
-# windows are taken from the second frame, nine intervals into each phase
-set first_window 100
-set into_phase   9
-set intervals_run 200
+# Windows are taken from the first frame after the start, nine intervals
+# into each phase. The wait, the recovery dumps and the priming interval
+# come before the frame's first OUT edge and take about six intervals of
+# CMP here.
+set into_phase    9
+set intervals_run 120
 
 set phases {offset signal reference}
 
@@ -107,8 +109,8 @@ set port_bits {}
 dict for {name port} [dict get $design ports] {
     lappend port_bits {*}[dict get $port bits]
 }
-if {[llength $port_bits] != 23 || [lindex $port_bits 0] ne "in\[4\]" || [lindex $port_bits 5] ne "out\[17\]"} {
-    fail "$module does not have the ports in\[4:0\] and out\[17:0\]"
+if {[llength $port_bits] != 24 || [lindex $port_bits 0] ne "in\[4\]" || [lindex $port_bits 5] ne "out\[18\]"} {
+    fail "$module does not have the ports in\[4:0\] and out\[18:0\]"
 }
 set out_bits [lrange $port_bits 5 end]
 
@@ -156,7 +158,7 @@ set probes [join [lmap instance $flops {
 set bench "`timescale 1ns / 1ps
 module window_tb;
   logic clk = 1'b0, rst_n, en = 1'b1, fast = 1'b1, cmp = 1'b0;
-  wire \[17:0\] out;
+  wire \[18:0\] out;
 
   $module dut (.in({clk, rst_n, en, fast, cmp}), .out(out));
 
@@ -208,7 +210,7 @@ if {[catch {exec vvp -n [file join $work window_tb.vvp] > [file join $work windo
 
 set rows {}
 foreach line [split [textfile::read [file join $work window_tb.log]] \n] {
-    if {[regexp {^(\d+) ([01xz]{18}) ([01xz]+)$} $line -> count word probes]} {
+    if {[regexp {^(\d+) ([01xz]{19}) ([01xz]+)$} $line -> count word probes]} {
         dict set rows $count [list $word $probes]
     }
 }
@@ -222,7 +224,7 @@ if {[dict size $rows] != $clocks} {
 
 # sel and tap give the phase
 proc phase_of {word} {
-    set select [string range $word 5 17]
+    set select [string range $word 6 18]
     if {[string match {*[xz]*} $select]} {
         return unknown
     }
@@ -234,6 +236,20 @@ proc phase_of {word} {
     }
     return reference
 }
+
+# first interval that starts at or after OUT's first rise
+set first_window {}
+for {set index 0} {$index < $intervals_run} {incr index} {
+    set start [expr {$first_cmp + $index * $interval}]
+    if {[string index [lindex [dict get $rows $start] 0] 1] eq "1"} {
+        set first_window $index
+        break
+    }
+}
+if {$first_window eq ""} {
+    fail "OUT never rises in the gate-level run"
+}
+puts "# frame from interval $first_window of CMP"
 
 # A window counts for a phase when the selection at both its ends is of
 # that phase, and the one taken is the ninth in a row.
@@ -339,7 +355,7 @@ foreach phase $phases {
     # output loads on a supply of their own
     set loads {}
     foreach bit $out_bits {
-        set cell [expr {$bit eq [lindex $out_bits 0] ? "sg13g2_buf_4" : "sg13g2_buf_1"}]
+        set cell [expr {$bit eq "out\[17\]" ? "sg13g2_buf_4" : "sg13g2_buf_1"}]
         set node [gatenet::spice_name $bit]
         lappend loads "xload_$node load_$node $node vload 0 $cell"
     }
@@ -408,7 +424,7 @@ wrdata states.dat [join $names]
         set expected {}
         foreach name $names {
             if {[string index $name 0] eq "o"} {
-                lappend expected [string index $word [expr {17 - [string range $name 1 end]}]]
+                lappend expected [string index $word [expr {18 - [string range $name 1 end]}]]
             } else {
                 lappend expected [string index $probes [expr {2 * [string range $name 1 end]}]]
             }
