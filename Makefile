@@ -165,10 +165,6 @@ mechanisms: all
 	  tclsh tcl/mechanisms.tcl $(RECORDS)/mechanisms/$$corner/spec/model/$$corner | tee $(RECORDS)/mechanisms/$$corner/mechanisms.txt || exit 1; \
 	done
 
-# design review finding 5: a start from the DC operating point
-dcstart: all
-	$(STANDIN) --out $(RECORDS)/dcstart --at imbalance=0.02 -D standin_extra="-param steady_start=0 -param tstop=1.2m" -D standin_post=after_start
-
 # block benches on the kit's cards and on the derived cards
 FAIRNESS_BENCHES := integrator comparator level_shifter noise
 

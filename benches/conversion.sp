@@ -4,7 +4,7 @@ reduced conversion of the whole circuit
 * ---------------------------------------------------------------------------
 .param ccable = 100p
 .param trelease = 1u
-.param tstop  = 1.0m
+.param tstop  = 1.06m
 
 * signoff substitutes the project root, which an included file cannot see
 .model seq_model d_cosim (simulation="$ROOT/build/sequencer.so")
@@ -16,12 +16,13 @@ run
 * CPU, timepoints and iterations for the CPU table
 rusage all
 
-* supply power over the window of benches/power.sp, 20 us to 0.9 ms, so
-* that the stand-in power comes from this run
-meas tran vdda_avg avg vdda#branch from=20u to=0.9m
-meas tran vddd_avg avg vddd#branch from=20u to=0.9m
-meas tran vdda_v avg v(vdda) from=20u to=0.9m
-meas tran vddd_v avg v(vddd) from=20u to=0.9m
+* supply power over the window of benches/power.sp, 60 us to 0.95 ms,
+* inside the frame after the start, so that the stand-in power comes from
+* this run
+meas tran vdda_avg avg vdda#branch from=60u to=0.95m
+meas tran vddd_avg avg vddd#branch from=60u to=0.95m
+meas tran vdda_v avg v(vdda) from=60u to=0.95m
+meas tran vddd_v avg v(vddd) from=60u to=0.95m
 let vdda_mw = -vdda_avg*vdda_v*1e3
 let vddd_mw = -vddd_avg*vddd_v*1e3
 let analog_mw = vdda_mw + vddd_mw

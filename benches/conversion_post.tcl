@@ -11,11 +11,10 @@ proc require_env {name} {
     return $::env($name)
 }
 
-# With after_start, the run begins with a start from a rail, and the frame
-# is the signal and reference phases with the offset phase that follows.
-set after_start [expr {[lindex $argv 0] eq "after_start"}]
-if {[llength $argv] > 1 || ([llength $argv] == 1 && !$after_start)} {
-    error "conversion_post: usage: conversion_post.tcl ?after_start?"
+# The run starts from the park, so the first frame after the release is the
+# one measured: its offset phase must begin at OUT's first rise.
+if {[llength $argv]} {
+    error "conversion_post: usage: conversion_post.tcl"
 }
 
 set folder    [require_env SIGNOFF_DIR]
@@ -41,7 +40,7 @@ set time  [outdecode::column $table time]
 set rises [outdecode::crossings $time [outdecode::column $table v(out)] [expr {$vddd / 2}] rise]
 set trips [outdecode::crossings $time [outdecode::column $table cmp] [expr {$vddd / 2}] rise]
 set vint  [outdecode::column $table vint]
-set frame [expr {$after_start ? [outdecode::decode_after_start $rises] : [outdecode::decode $rises]}]
+set frame [outdecode::decode $rises]
 
 set first    [dict get $frame first]
 set edges    [lrange $rises $first [expr {$first + 4}]]

@@ -5,7 +5,7 @@ supply power over a reduced conversion
 .param imbalance = 0.02
 .param ccable    = 100p
 .param trelease  = 1u
-.param tstop     = 0.9m
+.param tstop     = 0.95m
 
 * signoff substitutes the project root, which an included file cannot see
 .model seq_model d_cosim (simulation="$ROOT/build/sequencer.so")
@@ -17,12 +17,13 @@ run
 * CPU, timepoints and iterations for the CPU table
 rusage all
 
-* average from 20 us to the end of the run, so the window follows tstop
+* average from 60 us, inside the frame after the start, to the end of the
+* run, so the window follows tstop
 let tend = time[length(time) - 1]
-meas tran vdda_avg avg vdda#branch from=20u to=$&tend
-meas tran vddd_avg avg vddd#branch from=20u to=$&tend
-meas tran vdda_v avg v(vdda) from=20u to=$&tend
-meas tran vddd_v avg v(vddd) from=20u to=$&tend
+meas tran vdda_avg avg vdda#branch from=60u to=$&tend
+meas tran vddd_avg avg vddd#branch from=60u to=$&tend
+meas tran vdda_v avg v(vdda) from=60u to=$&tend
+meas tran vddd_v avg v(vddd) from=60u to=$&tend
 let vdda_mw = -vdda_avg*vdda_v*1e3
 let vddd_mw = -vddd_avg*vddd_v*1e3
 let analog_mw = vdda_mw + vddd_mw

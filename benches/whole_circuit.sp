@@ -29,8 +29,14 @@ xbridge sensep sensen inp inn bp_p bp_n 0 bridge_fixture x={imbalance} vbridge={
 * ---------------------------------------------------------------------------
 * Logic inputs
 * ---------------------------------------------------------------------------
+* The run starts from the operating point in the park, with RST_N low, and
+* RST_N releases at trelease. With start_by_en = 1, EN then falls at
+* 2 us, powering the bias down, and rises again at ten, so the frame
+* measured is the one after a start by EN.
+.param start_by_en = 0
+.param ten         = 22u
 vrst    rst_src  0 pwl(0 0 {trelease} 0 {trelease+2n} {vddd})
-ven     en_src   0 {vddd}
+ven     en_src   0 pwl(0 {vddd} 2u {vddd} {2u+2n} {vddd*(1-start_by_en)} {ten} {vddd*(1-start_by_en)} {ten+2n} {vddd})
 vfast   fast_src 0 {vddd}
 rrst    rst_src  rst_n 1k
 ren     en_src   en    1k
@@ -49,19 +55,9 @@ aclk    clk_ctl clk_d clock_source
 xdut    vdda vddd 0 sensep sensen inp inn iref clk_d rst_n en fast out athbridge
 cout    out 0 10p
 
-* start near the steady state, or from the operating point with
-* steady_start=0
-* VTH is 0.364 VDDA. Vint starts 0.3 V above it, so the first trip comes
-* about 3.5 us later, after the reset release at every corner. A start
-* closer to VTH tripped during reset at ff_hot, and the first interval was
-* lost.
-.param steady_start = 1
-.if (steady_start == 1)
-.ic v(xdut.vint)={0.364*vdd+0.3} v(xdut.vg)=0.5
-.endif
-
 * operating point aids for the switch gate drivers
 .nodeset v(xdut.s1)=3.3 v(xdut.s2)=0 v(xdut.up)=3.3 v(xdut.dn)=0 v(xdut.upb)=0 v(xdut.dnb)=3.3
++ v(xdut.park)=3.3 v(xdut.parkb)=0
 
 .include benches/setting.sp
 

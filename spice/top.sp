@@ -21,12 +21,12 @@ arx    [RST_I EN_I FAST_I CMP_I] [RST_D EN_D FAST_D CMP_D] seq_receive
 .model seq_receive adc_bridge (in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=0.1n fall_delay=0.1n)
 
 aseq   [CLK RST_D EN_D FAST_D CMP_D]
-+      [OUT_D PD_D S_D UPO_D DN_D SEL4_D SEL3_D SEL2_D SEL1_D
++      [REL_D OUT_D PD_D S_D UPO_D DN_D SEL4_D SEL3_D SEL2_D SEL1_D
 +       TAP8_D TAP7_D TAP6_D TAP5_D TAP4_D TAP3_D TAP2_D TAP1_D TAP0_D] seq_model
 
-atx    [OUT_D PD_D S_D UPO_D DN_D SEL4_D SEL3_D SEL2_D SEL1_D
+atx    [REL_D OUT_D PD_D S_D UPO_D DN_D SEL4_D SEL3_D SEL2_D SEL1_D
 +       TAP8_D TAP7_D TAP6_D TAP5_D TAP4_D TAP3_D TAP2_D TAP1_D TAP0_D]
-+      [OUT_Q PD_Q S_Q UPO_Q DN_Q SEL4_Q SEL3_Q SEL2_Q SEL1_Q
++      [PARKB_Q OUT_Q PD_Q S_Q UPO_Q DN_Q SEL4_Q SEL3_Q SEL2_Q SEL1_Q
 +       TAP8_Q TAP7_Q TAP6_Q TAP5_Q TAP4_Q TAP3_Q TAP2_Q TAP1_Q TAP0_Q] seq_drive
 * The bridge edges are 20 ns. Sub-ns edges after a long analog step stopped
 * gear integration with 'timestep too small'; the buffers square them up.
@@ -40,6 +40,10 @@ xbout  OUT    OUT_Q  VDDD VSS sg13g2_buf_4
 * ---------------------------------------------------------------------------
 
 * buffers and shifters, one per line
+* The sequencer sends the park as its complement, released, so the
+* shifter's OUTB is PARK.
+xbrel   REL_L PARKB_Q VDDD VSS sg13g2_buf_1
+xlrel   REL_L PARKB PARK VDDA VDDD VSS level_shifter
 xbpd    PD_L  PD_Q  VDDD VSS sg13g2_buf_1
 xlpd    PD_L  PD_H  ENA  VDDA VDDD VSS level_shifter
 xbs     S_L S_Q VDDD VSS sg13g2_buf_1
@@ -96,6 +100,8 @@ xcore  VDDA VSS SENSEP SENSEN INP INN VG VINT VCM IB_OTA
 * ---------------------------------------------------------------------------
 * control lines cross the core, about 300 um each
 cwena    ENA    VSS 45f
+cwpark   PARK   VSS 45f
+cwparkb  PARKB  VSS 45f
 cwpd_h   PD_H   VSS 45f
 cws_h    S_H    VSS 45f
 cws_hb   S_HB   VSS 45f
@@ -130,6 +136,7 @@ cwp7b    P7B    VSS 45f
 cwp8     P8     VSS 45f
 cwp8b    P8B    VSS 45f
 * buffer to shifter, about 100 um each
+cwlrel    REL_L   VSS 20f
 cwlpd     PD_L    VSS 20f
 cwls      S_L     VSS 20f
 cwlupo    UPO_L   VSS 20f
