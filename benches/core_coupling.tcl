@@ -28,7 +28,7 @@ for {set piece 0} {$piece <= 8} {incr piece} {
 for {set unit 1} {$unit <= 4} {incr unit} {
     lappend lines SEL$unit SEL${unit}B
 }
-lappend lines UP UPB DN DNB S1 S2 BUSA BUSB
+lappend lines UP UPB DN DNB S1 S2 PARK PARKB BUSA BUSB
 
 # S1 and S2 are gated onto X, and S2 onto VG, at their own switches
 set own {X {S1 S2} VG {S2}}

@@ -22,7 +22,7 @@ rcmp    vdda     ib_cmp   100k
 xcore   vdda 0 sensep sensen inp inn vg vint vcm ib_ota
 +       p0 p0b p1 p1b p2 p2b p3 p3b p4 p4b p5 p5b p6 p6b p7 p7b p8 p8b
 +       sel sel_b sel sel_b sel sel_b sel sel_b
-+       up upb dn dnb s1 s2 gate core
++       up upb dn dnb s1 s2 0 vdda gate core
 
 * The probe sits between VG, which keeps Cint and every drawn load, and the
 * moved gates, which draw no current, so T = -v(vg)/v(gate) is exact.
@@ -50,7 +50,8 @@ vbridge bridge   0        1.65
 * ---------------------------------------------------------------------------
 * Switch states
 * ---------------------------------------------------------------------------
-* Taps off, every Ci idle, UP open and DN closed, as in the integrator bench
+* Taps off, every Ci idle, UP open and DN closed, as in the integrator bench,
+* and the park released
 vpoff   p0       0        0
 vpon    p0b      0        {vdd}
 rp1     p1 p0 1

@@ -30,7 +30,7 @@ rcmpl   vdda     ib_cmpl  100k
 xcore   vdda 0 sensep sensen inp inn vg vint vcm ib_ota
 +       p0 p0b p1 p1b p2 p2b p3 p3b p4 p4b p5 p5b p6 p6b p7 p7b p8 p8b
 +       sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b
-+       up upb dn dnb s1 s2 core
++       up upb dn dnb s1 s2 0 vdda core
 
 * Bridge lines at mid-supply, INP the probe. The others are held through
 * 1 GOhm, so that a tap reached by bus B is not loaded at AC.
@@ -47,18 +47,18 @@ vvint   vint     0        1.5
 * ---------------------------------------------------------------------------
 * Second core, VINT free
 * ---------------------------------------------------------------------------
-* The second core has its switches parked and its own bridge lines, and VG
-* held 0.1 V off VCM each way, so VINT goes to a rail.
+* The second core has its Ci switches idle, the park released and its own
+* bridge lines, and VG held 0.1 V off VCM each way, so VINT goes to a rail.
 xrail   vdda 0 mid mid mid mid vg3 vint3 vcmr ib_otar
 +       0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 +       0 vdda 0 vdda 0 vdda 0 vdda
-+       vdda 0 0 vdda vdda 0 core
++       vdda 0 0 vdda vdda 0 0 vdda core
 vvg3    vg3      vcmr     0.1
 
 * ---------------------------------------------------------------------------
 * Third core, VG servoed to VINT
 * ---------------------------------------------------------------------------
-* Switches parked as on the second core. At DC the 1 TH servo closes the
+* Switches as on the second core. At DC the 1 TH servo closes the
 * loop with VINT = VG + vshiftl, so a sweep of vshiftl gives the static
 * transfer VG(VINT) over the output range, with Iint through Cint as in the
 * ramp. Its slope is the inverse of the OTA's own gain, which the loop gain
@@ -66,7 +66,7 @@ vvg3    vg3      vcmr     0.1
 xloop   vdda 0 mid mid mid mid vgl vintl vcml ib_otal
 +       0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 +       0 vdda 0 vdda 0 vdda 0 vdda
-+       vdda 0 0 vdda vdda 0 core
++       vdda 0 0 vdda vdda 0 0 vdda core
 xiintl  ib_iintl vgl vdda 0 iint_mirror
 vshiftl vintl    vshiftl_n 1.1
 lservol vshiftl_n vgl     1e12

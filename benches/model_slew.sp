@@ -12,12 +12,12 @@ cref    iref     0        1p
 xbias   iref vdda ib_ota ib_cmp ib_iint vcm vth vdda 0 bias
 rcmp    vdda     ib_cmp   100k
 
-* core with its switches parked, S1 closed
+* core with its Ci switches idle, S1 closed, the park released
 vmid    mid      0        {vdd/2}
 xcore   vdda 0 mid mid mid mid vg vint vcm ib_ota
 +       0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 +       0 vdda 0 vdda 0 vdda 0 vdda
-+       vdda 0 0 vdda vdda 0 core
++       vdda 0 0 vdda vdda 0 0 vdda core
 ccmp    vint     0        50f
 
 * DC point: 10 GOhm with 1.1 V from VINT to VG, 160 ms with Cint. The 1 TH

@@ -570,6 +570,91 @@ drop(ota, "IB", cc_x + 32.0, "IB_OTA")
 ota.draw()
 
 # ---------------------------------------------------------------------------
+# Park switch
+# ---------------------------------------------------------------------------
+# A, B and C in a row right of Cc, gates down to their pins, sources and
+# drains up. VG comes over on Metal5 from Cint B's bottom plate and drops to
+# A on the side away from the gates, so no PARK or PARKB metal runs near it.
+# VINT leaves the OTA output landing on Metal4 and climbs to B.
+
+PARK_X     = cc_x + 40.2
+PARK_Y     = 46.0
+PARK_PITCH = 3.0
+PARK_TAP   = PARK_Y - 6.0
+PARK_TOP   = PARK_Y + 2.0
+RES_X      = PARK_X + 14.0
+RES_L      = 36.0
+RES_Y      = PARK_TOP - RES_L - 0.28
+CPK_X      = PARK_X + 20.0
+CPK        = 25.8
+
+switch = pcell("nmosHV", w="0.3u", l="0.45u", ng=1)
+gate_x = {}
+for index, name in enumerate("ABC"):
+    x0 = PARK_X + index * PARK_PITCH
+    place(switch, x0, PARK_Y)
+    xc = x0 + 0.565
+    gate_x[name] = xc
+
+    # The poly runs 0.85 um below the active before its contact, which keeps
+    # the gate pad and its Metal1 clear of the strip on VG.
+    rect("GatPoly", x0 + 0.34, PARK_Y - 0.85, x0 + 0.79, PARK_Y)
+    rect("Cont", xc - 0.08, PARK_Y - 0.78, xc + 0.08, PARK_Y - 0.62)
+    rect("Metal1", xc - 0.1, PARK_Y - 2.0, xc + 0.1, PARK_Y - 0.57)
+    stack(1, 2, xc, PARK_Y - 1.8)
+
+# gate lines down to their pins
+park_drop = (gate_x["A"] + gate_x["B"]) / 2
+parkb_drop = gate_x["C"] + 1.2
+wire("Metal2", 0.3, (gate_x["A"], PARK_Y - 1.8), (gate_x["B"], PARK_Y - 1.8))
+wire("Metal2", 0.3, (gate_x["C"], PARK_Y - 1.8), (parkb_drop, PARK_Y - 1.8))
+for name, xc in (("PARK", park_drop), ("PARKB", parkb_drop)):
+    stack(2, 3, xc, PARK_Y - 1.8)
+    rect("Metal3", xc - 0.15, 0.0, xc + 0.15, PARK_Y - 1.8)
+    label("Metal3", name, xc, 0.5)
+    taken.append(xc)
+
+# VG to A's outer strip
+rect("Metal1", PARK_X - 0.9, PARK_Y, PARK_X + 0.23, PARK_Y + 0.3)
+rect("Metal1", PARK_X - 0.9, PARK_Y, PARK_X - 0.5, PARK_Y + 1.7)
+stack(1, 5, PARK_X - 0.7, PARK_Y + 1.5)
+rect("Metal5", CINT_B + CINT, PARK_Y + 1.0, PARK_X - 0.5, PARK_Y + 2.0)
+
+# M joins A, B and C
+for xc in (PARK_X + 0.98, PARK_X + PARK_PITCH + 0.15, PARK_X + 2 * PARK_PITCH + 0.15):
+    rect("Metal1", xc - 0.08, PARK_Y + 0.3, xc + 0.08, PARK_Y + 1.0)
+    stack(1, 2, xc, PARK_Y + 1.0)
+wire("Metal2", 0.3, (PARK_X + 0.98, PARK_Y + 1.0), (PARK_X + 2 * PARK_PITCH + 0.15, PARK_Y + 1.0))
+
+# VINT to B, VPK from C
+for xc, top_level in ((PARK_X + PARK_PITCH + 0.98, 4), (PARK_X + 2 * PARK_PITCH + 0.98, 2)):
+    rect("Metal1", xc - 0.08, PARK_Y + 0.3, xc + 0.08, PARK_TOP)
+    stack(1, top_level, xc, PARK_TOP)
+wire("Metal4", 0.4, (cc_x + 12.0, out_landing), (PARK_X + PARK_PITCH + 0.98, out_landing),
+     (PARK_X + PARK_PITCH + 0.98, PARK_TOP))
+
+# substrate tie and thick oxide over the row
+place(pcell("ptap1", w=um(11.0), l="1u"), PARK_X - 1.0, PARK_TAP)
+rect("ThickGateOx", PARK_X - 1.6, PARK_TAP - 0.6, PARK_X + 10.6, PARK_Y + 1.0)
+stack(1, 4, PARK_X + 9.5, PARK_TAP + 0.5)
+rect("Metal4", PARK_X + 9.2, VSS_TRUNK[0], PARK_X + 9.8, PARK_TAP + 0.5)
+
+# VPK tap: VCM at the bottom of the resistor, the cap's top plate at its top
+place(pcell("rppd", w="0.5u", l=um(RES_L), b=0), RES_X, RES_Y)
+stack(1, 2, RES_X + 0.25, PARK_TOP)
+stack(1, 2, RES_X + 0.25, RES_Y - 0.28)
+stack(2, 3, cc_x + 30.0, RES_Y - 0.28)
+wire("Metal2", 0.4, (cc_x + 30.0, RES_Y - 0.28), (RES_X + 0.25, RES_Y - 0.28))
+
+place(pcell("cmim", w=um(CPK), l=um(CPK)), CPK_X, CINT_Y)
+stack(2, 6, CPK_X + 3.0, PARK_TOP)
+wire("Metal2", 0.4, (PARK_X + 2 * PARK_PITCH + 0.98, PARK_TOP), (CPK_X + 3.0, PARK_TOP))
+rect("TopMetal1", CPK_X + 2.18, CINT_Y + CPK - 1.0, CPK_X + 3.82, PARK_TOP + 0.82)
+rect("Metal5", CPK_X + 6.0, 8.6, CPK_X + 18.0, CINT_Y - 0.6)
+rect("Metal4", CPK_X + 6.0, VSS_TRUNK[0], CPK_X + 18.0, 9.6)
+cuts(4, CPK_X + 6.0, 8.6, CPK_X + 18.0, 9.6)
+
+# ---------------------------------------------------------------------------
 # Supplies
 # ---------------------------------------------------------------------------
 # VDDA on the lower Metal4 trunk, VSS on the upper one. Straps to VDDA come
