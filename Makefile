@@ -103,12 +103,13 @@ reltol: all
 	$(STANDIN) --out $(RECORDS)/reltol --at imbalance=0.02 -D standin_extra="-option reltol=1e-4"
 
 # The decks' simulator setting against a reference with reltol 1e-4 (gear,
-# 50 ns step limit, the default chgtol) at three corners and both ends; tcl/settings.tcl prints
-# both M3 readings of each run and fails where the deck's M3 lies more than
-# 30 ppm FS from the reference's.
+# 50 ns step limit, the default chgtol, the fine steps through every trip)
+# at three corners and both ends; tcl/settings.tcl prints both M3 readings
+# of each run and fails where the deck's M3 from OUT lies more than 20 ppm
+# FS from the reference's, or its ramp reading more than 30.
 SETTINGS_CORNERS   := tt ss_cold ff_hot
 SETTINGS_CORNERS_LIST := tt,ss_cold,ff_hot
-SETTINGS_REFERENCE := -option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=50n
+SETTINGS_REFERENCE := -option reltol=1e-4 -option chgtol=1e-14 -option method=gear -param tmax=50n -param every_trip=1
 
 settings: all
 	$(STANDIN_AT) -j 6 --corner $(SETTINGS_CORNERS_LIST) --at imbalance=-0.02,0.02 --out $(RECORDS)/settings/reference -D standin_extra="$(SETTINGS_REFERENCE)"

@@ -8,8 +8,10 @@
 * which covers the 5 mV band and up to about 20 mV of comparator offset in a
 * mismatch sample, and closes 250 ns after CMP rises, when OUT has settled.
 * fine_steps = 0 turns the window off for a reference run
-* whose step limit alone is fine enough.
+* whose step limit alone is fine enough, and every_trip = 1 opens it at
+* every trip for a reference run of the conversion.
 .param fine_steps = 1
+.param every_trip = 0
 .subckt trip_steps VINT VTH CMP OUT
 
 * readers
@@ -42,7 +44,9 @@ alow    high low gate_inverter
 .model gate_inverter d_inverter (rise_delay=0.1n fall_delay=0.1n)
 alast   [count0 count1 count2 count3 count4] last gate_and
 .model gate_and d_and (rise_delay=0.1n fall_delay=0.1n)
-aboundary [last hold] boundary gate_or
+bevery  every  0 v = {every_trip}
+aevery  [every] [at_every] band_level
+aboundary [last hold at_every] boundary gate_or
 .model gate_or d_or (rise_delay=0.1n fall_delay=0.1n)
 
 * window: from VINT entering the band until the trip, then until the
@@ -56,7 +60,7 @@ aeither [before after] either gate_or
 awindow [either boundary] open gate_and
 aopen   [open] [window] window_level
 .model window_level dac_bridge (out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n)
-bcontrol control 0 v = v(window) * fine_steps
+bcontrol control 0 v = v(window) * {fine_steps}
 
 * Breakpoint source: 714 MHz with ramps of 0.35 ns puts a corner every
 * 0.35 ns while the window is open, and 1 kHz none otherwise. The spacing is

@@ -47,7 +47,7 @@ rfast   fast_src fast  1k
 * d_osc takes no parameter in its arrays.
 vclk    clk_ctl 0 {clock_shift}
 aclk    clk_ctl clk_d clock_source
-.model clock_source d_osc (cntl_array=[-1 1] freq_array=[0 8e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+.model clock_source d_osc (cntl_array=[-0.5 0.5] freq_array=[2e6 6e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 
 * ---------------------------------------------------------------------------
 * Device

@@ -92,7 +92,7 @@ xiint  IB_IINT VG VDDA VSS iint_mirror
 xcmp   VINT VTH CMP_A IB_CMP VDDA VDDD VSS comparator
 xcore  VDDA VSS SENSEP SENSEN INP INN VG VINT VCM IB_OTA
 +      P0 P0B P1 P1B P2 P2B P3 P3B P4 P4B P5 P5B P6 P6B P7 P7B P8 P8B
-+      SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B UP UPB DN DNB S1 S2
++      SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B SEL4 SEL4B UP UPB DN DNB S1 S2 PARK PARKB
 +      core
 
 * ---------------------------------------------------------------------------

@@ -147,9 +147,9 @@ proc outdecode::flagged {short_a short_b signal reference} {
 }
 
 # A frame dict from the rising edges of OUT, with its first phase starting
-# at edge k. order is offset (offset, signal, reference) or signal (signal,
-# reference, offset). bounds holds the start of each phase and the end, in
-# the order of the frame, and expected is the edge that the frame should
+# at edge k. order is offset (offset, signal, reference), the only one.
+# bounds holds the start of each phase and the end, in the order of the
+# frame, and expected is the edge that the frame should
 # start at.
 proc outdecode::frame_at {rises k order} {
     lassign [lrange $rises $k [expr {$k + 4}]] e0 e1 e2 e3 e4
@@ -162,12 +162,6 @@ proc outdecode::frame_at {rises k order} {
                 start $e0 offset_at $e0 signal_at $e2 reference_at $e3 end $e4 \
                 bounds [list $e0 $e2 $e3 $e4] \
                 tph3 [expr {$e2 - $e0}] tph1 [expr {$e3 - $e2}] tph2 [expr {$e4 - $e3}]
-        }
-        signal {
-            dict create first $k order $order expected 2 \
-                start $e0 signal_at $e0 reference_at $e1 offset_at $e2 end $e4 \
-                bounds [list $e0 $e1 $e2 $e4] \
-                tph1 [expr {$e1 - $e0}] tph2 [expr {$e2 - $e1}] tph3 [expr {$e4 - $e2}]
         }
         default {
             error "outdecode: unknown frame order '$order'"
@@ -182,8 +176,7 @@ proc outdecode::search {rises order} {
     set periods [periods $rises]
     for {set k 0} {$k + 3 < [llength $periods]} {incr k} {
         lassign [lrange $periods $k [expr {$k + 3}]] p0 p1 p2 p3
-        set found [expr {$order eq "offset" ? [flagged $p0 $p1 $p2 $p3] : [flagged $p2 $p3 $p0 $p1]}]
-        if {$found} {
+        if {[flagged $p0 $p1 $p2 $p3]} {
             return [frame_at $rises $k $order]
         }
     }
@@ -193,14 +186,6 @@ proc outdecode::search {rises order} {
 # Finds the first frame (offset, signal, reference).
 proc outdecode::decode {rises} {
     search $rises offset
-}
-
-# Finds the first signal, reference and offset phases in a row after a
-# start. The offset phase that follows a start from a rail holds the
-# recovery, so a tester pairs the signal and reference phases with the next
-# offset phase. The frame should start after the first two periods.
-proc outdecode::decode_after_start {rises} {
-    search $rises signal
 }
 
 # The same frame with its edge times taken from another list, edge for edge.

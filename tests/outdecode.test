@@ -136,54 +136,6 @@ test frame-late {a frame that is not the first counts one error} -body {
 } -result 1
 
 # ---------------------------------------------------------------------------
-# Frames after a start
-# ---------------------------------------------------------------------------
-# Rising edges from a start: a recovering offset phase of two periods, the
-# signal and reference phases, and the next offset phase.
-proc start_rises {recovery_a recovery_b signal reference a b} {
-    set t 20e-6
-    set rises [list $t]
-    foreach period [list $recovery_a $recovery_b $signal $reference $a $b] {
-        set t [expr {$t + $period}]
-        lappend rises $t
-    }
-    return $rises
-}
-
-test start-phase-times {phase times after a start come from the next offset phase} -body {
-    set frame [outdecode::decode_after_start [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]]
-    lmap key {first expected tph3 tph1 tph2} {format %.4g [dict get $frame $key]}
-} -result {2 2 0.0003 0.00032 0.00034}
-
-test start-m3-known {M3 after a start, not of the recovering offset phase} -body {
-    set frame [outdecode::decode_after_start [start_rises 100e-6 150e-6 330e-6 350e-6 160e-6 140e-6]]
-    format %.9f [outdecode::m3 $frame]
-} -result [format %.9f [expr {30.0 / 50.0}]]
-
-test start-bounds-order {phase bounds run signal, reference, offset, end} -body {
-    set rises [start_rises 100e-6 150e-6 330e-6 350e-6 160e-6 140e-6]
-    set frame [outdecode::decode_after_start $rises]
-    expr {[dict get $frame bounds] eq [lmap k {2 3 4 6} {lindex $rises $k}]}
-} -result 1
-
-test start-clean {32 trips in each phase after a start count no error} -body {
-    set rises [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]
-    set frame [outdecode::decode_after_start $rises]
-    outdecode::frame_errors $frame [phase_trips [lmap k {2 3 4 6} {lindex $rises $k}] {32 32 32}]
-} -result 0
-
-test start-late {a frame after a start that begins a frame later counts one error} -body {
-    set rises [concat [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6] 1.6e-3]
-    set rises [concat 0 10e-6 $rises]
-    set frame [outdecode::decode_after_start $rises]
-    list [dict get $frame first] [outdecode::frame_errors $frame [phase_trips [lmap k {4 5 6 8} {lindex $rises $k}] {32 32 32}]]
-} -result {4 1}
-
-test start-no-offset {no offset phase after the long phases fails} -body {
-    outdecode::decode_after_start {0 150e-6 300e-6 620e-6 960e-6 1.3e-3}
-} -returnCodes error -match glob -result {*no signal-first frame*}
-
-# ---------------------------------------------------------------------------
 # Trip instants
 # ---------------------------------------------------------------------------
 test cause-latest {each edge takes the latest cause before it} -body {
@@ -225,13 +177,6 @@ test retime-phase-times {a frame retimed on shifted edges takes their times} -bo
     set retimed [outdecode::retime $frame $moved]
     lmap key {first tph3 tph1 tph2} {format %.6g [dict get $retimed $key]}
 } -result {0 7.8002e-05 9.9995e-05 0.000130007}
-
-test retime-after-start {a frame after a start keeps its order when retimed} -body {
-    set rises [start_rises 120e-6 150e-6 320e-6 340e-6 151e-6 149e-6]
-    set frame [outdecode::decode_after_start $rises]
-    set retimed [outdecode::retime $frame [lmap edge $rises {expr {$edge + 1e-6}}]]
-    list [dict get $retimed order] [format %.4g [dict get $retimed tph3]] [format %.6g [expr {[dict get $retimed signal_at] * 1e6}]]
-} -result {signal 0.0003 291}
 
 test frame-order-unknown {an unknown frame order fails} -body {
     outdecode::frame_at {0 1 2 3 4} 0 reference
