@@ -153,7 +153,7 @@ SOAK_NAMES  := $(foreach point,$(SOAK_POINTS),$(firstword $(subst :, ,$(point)))
 soak: all
 	mkdir -p $(RECORDS)/soak
 	printf '%s\n' $(SOAK_POINTS) | xargs -P $(SOAK_JOBS) -I POINT sh -c \
-	  'IFS=:; set -- POINT; signoff sim $(SOAK_CONFIG) standin_record --corner $$1 --samples 0 --at imbalance=$$2 --at clock_shift=$$3 --at iref_scale=$$4 --at rlead=$$5 --out $(RECORDS)/soak/$$1 > $(RECORDS)/soak/$$1.log 2>&1' || true
+	  'IFS=:; set -- $$0; signoff sim $(SOAK_CONFIG) standin_record --corner $$1 --samples 0 --at imbalance=$$2 --at clock_shift=$$3 --at iref_scale=$$4 --at rlead=$$5 --out $(RECORDS)/soak/$$1 > $(RECORDS)/soak/$$1.log 2>&1' POINT || true
 	tclsh tcl/soak.tcl $(RECORDS)/soak $(SOAK_NAMES) > $(RECORDS)/soak/soak.txt; status=$$?; cat $(RECORDS)/soak/soak.txt; exit $$status
 
 # Size of each mechanism of the model at the three corners: the model bench,

@@ -360,30 +360,87 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
        bisection.
      - the kit-card benches in CI, which print where each run stops
    * - 16
-     - A start from the low rail drives Vint to -0.35 V (reset start) and
-       lower from the operating point, so the OTA output's n+ junctions
-       conduct.
+     - A start from the low rail drove Vint to -0.35 V (reset start) and
+       to -0.87 V from the operating point, so the OTA output's n+
+       junctions conducted.
      - moderate
-     - Not fixed. While RST_N is low Iint runs Vint to its low rail and
-       then charges VG; the first S2 closing shares X, at VSS, with VG, and
-       the step reaches Vint through Cint before the OTA answers. A fix
-       needs a new control (Iint gated off or Cint cleared in reset) with
-       its sequencer output, shifter and layout, which changes the
-       architecture and has not been attempted.
-     - rows startup_vint_floor (pending) and startup_vint_ceiling (CI,
-       stand-in, tt); ``make dcstart`` for the start from the operating
-       point
+     - A T-switch across Cint (spice/park_switch.sp, in the drawn core)
+       holds VG = VINT = VCM while PARK is asserted, with its middle node
+       on a filtered tap of its own. PARK is the complement of the
+       sequencer's new output released, through an eighteenth level
+       shifter. It falls on the clock edge that starts the first recovery
+       interval, so VINT cannot ramp down before the first S2 closing.
+       A clamp on VINT with Iint gated off was not chosen, because with S2
+       open VG then has no DC path and the operating point of a start is
+       left to junction leakage. The released switch leaks 2.8 fA into VG
+       at ff_hot and couples 6.7 aF from PARK to VG in the extracted core.
+     - rows startup_vint_floor and startup_vint_ceiling (every corner,
+       both ends, from the stand-in conversion), startup_en_vint_floor and
+       startup_en_vint_ceiling (every corner, start by EN), core_park_leak
+       and core_shielding (core configuration); sequencer-bench cases for
+       a start with CMP high, at the low rail and by EN
    * - 17
      - The comparator's delay was short on a few trips of a conversion, by
-       about 50 ns, and OUT's edges carry it.
+       about 50 ns, and OUT's edges carried it.
      - serious
-     - Not fixed in the circuit, since the short trips are the
-       simulator's: the trip-timing bench drives the comparator alone with
-       a clean ramp, where no line moves and nothing couples into VTH or
-       Vint, and takes trips early within the hysteresis band, up to one
-       step, while a converged run gives one delay on every trip to 0.1 ns
-       (athbridge failures, section 3.12). The main M3 figure stays the
-       ramp reading, the OUT reading is printed beside it, and the model
-       keeps the comparator's delay as one figure.
-     - ``make trips``; m3_out_error_ppm and the delay's minimum, median
-       and maximum over every trip in every stand-in run (CI)
+     - The short trips are the simulator's (finding 17, continued, and
+       athbridge failures, section 3.12), and they are removed by
+       breakpoints every 0.35 ns through the trips that end a phase
+       (benches/trip_steps.sp). M3 is now read from OUT's edges as the
+       main figure, m3_error_ppm, with the ramp reading printed beside it
+       as m3_ramp_error_ppm.
+     - every stand-in row (CI); ``make trips``; ``make settings``
+   * - 18
+     - A parked integrator made the first frame after every start wrong,
+       because the recovery dumps fell inside the first offset phase.
+     - serious
+     - After a release the sequencer waits 80 clocks (18.2 us even with
+       CLK 10 % fast) for the bias and VCM, runs the recovery dumps with
+       OUT low and the count at zero, and after the first dump that leaves
+       CMP low at its clear step runs one priming offset interval. The
+       trip that ends it is the frame's first OUT edge, so the interval
+       before that edge starts at a genuine trip, with an ordinary dump and
+       ramp. Every conversion run starts from the operating point in the
+       park, and its first frame is the one measured.
+     - rows startup_frame, startup_en_frame and startup_en_m3_error
+       (every corner), and every stand-in row, which now reads the first
+       frame after a start; sequencer-bench cases (15 in all)
+   * - 19
+     - The trip-timing budget was four times too loose, and a window of a
+       few mV around VTH missed the comparator's regeneration.
+     - serious
+     - The fine steps open when VINT falls to 25 mV above VTH, which covers
+       the 5 mV band and the comparator offset of a mismatch sample, and
+       close 250 ns after CMP rises. A bench-side counter of trips from
+       OUT's first rise opens them only at the trips that end a phase. The
+       trip-timing bench now falls from dump-sized steps at 85 mV/us.
+     - ``make trips`` at tt, ss_cold and ff_hot: spread 0.26, 0.19 and
+       0.32 ns, median 0.51, 0.41 and 0.57 ns from a reltol 1e-5, 0.5 ns
+       run (athbridge performance, section 3); ``make settings``
+   * - 20
+     - Fine steps through every trip, extracted blocks, the AC bench and
+       start rows of their own would not fit CI on two cores.
+     - serious
+     - Fine steps at the boundary trips only, the start by RST_N folded
+       into the stand-in conversion, and each run ended 300 ns after its
+       frame's last edge.
+     - the CPU table and the two-core CI run (athbridge performance,
+       section 6)
+   * - 21
+     - The AC bench could not show the EMF rejection.
+     - serious
+     - Not part of this change; AC excitation is not built.
+     - none yet
+   * - 22
+     - The H-bridge would shoot through while VDDD is down.
+     - serious
+     - Not part of this change; the excitation driver is not built.
+     - none yet
+   * - 23
+     - The decks' setting stopped at a point off the tuned ones.
+     - serious
+     - The setting is judged by a soak of 13 stand-in conversions at
+       points off the tuned ones (all three processes, 3.0 to 3.6 V, -40
+       to 105 C, clock and IREF 5 to 10 % off either way, leads of 10 to
+       50 Ohm).
+     - ``make soak`` (athbridge performance, section 9)
