@@ -45,11 +45,12 @@ with their switches and the integrator. Every other block is a schematic.
    VDDA - divider -+- tap_matrix - bus A/B - cap_switches - Ci - X - S2 - VG -+- integrator - VINT - comparator - CMP
                          ^                      ^    ^                        |   (OTA, Cint)               |
                          |                      |    +- S1 to VSS       iint_mirror                          |
-                   level_shifter x17 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
+                   level_shifter x18 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
                          |                                     ^        |
                    nonoverlap (S1/S2, UP/DOWN)           CLK, RST_N,    +--> OUT (10 pF)
                                                          EN, FAST
    IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
+   PARK -- park_switch across Cint (VG = VINT = VCM while parked)
 
 3. Pins
 =======
@@ -113,9 +114,9 @@ The IP has the following pins.
 OUT is high for the first half of the signal and reference phases and low
 for the second half. In the offset phase it changes every N/4 intervals,
 which flags that phase by its doubled frequency, and Tph3 is the sum of its
-two short periods. After reset or EN the sequencer starts with an offset
-phase. A tester takes a signal, reference and offset phase in a row and
-discards the phases that follow a start from a rail.
+two short periods. After reset or EN, OUT stays low until the first frame
+begins with its offset phase (section 6.1), and that first frame is a
+valid one. A tester takes an offset, signal and reference phase in a row.
 
 4. Electrical characteristics
 =============================
@@ -347,6 +348,50 @@ interval of a phase over the range is 7.39 us, in the signal phase at
 ff_hot, -2 % (model bench). When a sequence ends with the latch already set,
 the next interval starts at once, so an integrator that starts below the
 threshold is pumped up by back-to-back dumps.
+
+6.1 Start
+---------
+
+While RST_N or EN is low the IP is parked: S1 holds X at VSS, every Ci is
+idle, and PARK closes a T-switch across Cint, so the OTA follows VCM with
+VG = VINT = VCM (0.5 V) and Iint flowing into its output. With EN low the
+bias is off as well. The middle node of the T-switch sits on a filtered tap
+of VCM of its own (19 kOhm and 1 pF), so the released VG-side switch has
+only the OTA's offset across it. A start runs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - duration
+     - what happens
+   * - wait
+     - 80 clocks after the reset release (20 us, 18.2 us at a clock 10 %
+       fast)
+     - PARK stays asserted while the bias and VCM settle; no interval
+       starts and OUT is low
+   * - recovery
+     - one to five intervals
+     - PARK falls on the clock edge that starts the first interval, with
+       S, so VINT has no time to ramp down before the first S2 closing.
+       VINT starts below the threshold, so the dumps follow back to back,
+       with the offset phase's selection, OUT low and the count at zero
+   * - priming
+     - one interval
+     - started by the first genuine trip after a dump that left CMP low at
+       its clear step; an ordinary offset interval with OUT still low
+   * - first edge
+     -
+     - the trip that ends the priming interval raises OUT: the offset
+       phase of the first frame begins, and the frame counts from here
+
+The priming interval makes the interval before the frame's first edge an
+ordinary one, begun at a trip, with an ordinary dump and ramp, so the
+comparator's delay at that edge is the same as at every later one (1 ns on
+that edge is about 26 ppm FS at -2 %). The first frame after any start is
+therefore a valid one, and a tester needs to discard nothing. In the
+sequencer testbench the first edge came 37.6 to 49.5 us after the release
+over its start cases (RTL with the front-end model).
 
 7. Front-end model
 ==================

@@ -263,6 +263,54 @@ nearest crossing from 1 us before it to 200 ns after it
 (outdecode::nearest), a trip before its crossing reads as a negative delay,
 and trips with no crossing in that window are counted.
 
+3.13 A temporary breakpoint a rounding error away
+-------------------------------------------------
+The first fine-step source was an XSPICE square source with a corner every
+0.5 ns. Its corners are temporary breakpoints, which ngspice hits by
+cutting the step to the breakpoint's distance with no lower bound. A
+reference run of the trip-timing bench with a 0.5 ns step limit stopped
+with 'timestep too small' at the first trip, at reltol 1e-5, 2e-5 and
+1e-4 and with chgtol 1e-14: where the limit equals the corner spacing, a
+step lands a rounding error short of a corner, and the next step, cut to
+that corner, falls below the minimum (5e-21 s at a 0.5 ns limit). The
+spacing is now 0.35 ns, and the reference runs, whose 0.5 ns limit alone is
+fine enough, turn the source off (fine_steps = 0). On the decks' setting
+(50 ns limit) no run stopped this way in the trip records, the stand-in
+runs or the soak.
+
+3.14 Fine steps at 0.45 ns left the delay 1 ns short
+----------------------------------------------------
+With a corner every 0.45 ns through each trip the trip-timing bench's
+spread fell to 0.1 to 0.5 ns, but its median lay 0.70, 0.87 and 1.04 ns
+below the reltol 1e-5, 0.5 ns reference at tt, ss_cold and ff_hot. Opening
+the window at 50 or 100 mV above VTH instead of 25 mV changed nothing, so
+the error is made inside the window, not carried into it. At 0.35 ns the
+medians lie 0.41 to 0.57 ns from the reference, and at 0.225 ns 0.15 to
+0.23 ns, at half again the window's timepoints. The decks use 0.35 ns. A
+common shift of every trip cancels in M3; the settings record shows what
+is left on OUT.
+
+3.15 Two Verilator libraries in one run
+---------------------------------------
+The first trip counter was a Verilog module in a second d_cosim instance
+beside the sequencer's. The conversion deck then stopped with a
+segmentation fault right after the operating point, while the trip-timing
+bench, with the counter alone, ran. The counter is now built from XSPICE
+gates and flip-flops (benches/trip_steps.sp). A ring of XSPICE gates was
+tried as the breakpoint source too: its events did not force analog
+timepoints, and the steps stayed at 50 ns.
+
+3.16 A d_osc frequency of zero, and a stop on an unsaved vector
+----------------------------------------------------------------
+The clock's control array first ran from 0 to 8 MHz so that 0 V gave 4 MHz.
+d_osc prints an 'Error' line for a frequency of zero in its array even
+where it never gets there, and the run script takes any such line as a
+stop, so three whole runs were thrown away after they had completed. The array is now 2 to 6 MHz
+over -0.5 to 0.5 V. The run's end at its frame's last edge, a ``stop
+when`` on the counter's output, was first ignored, because the deck saves
+only the vectors that it names and that one was not among them, and five
+runs went on to tstop.
+
 
 4. Drawn core
 =============
@@ -548,16 +596,20 @@ of S1's channel charge of section 4.1 included.
 6. Start-up
 ===========
 
-6.1 Vint below VSS after a start from the low rail (open)
----------------------------------------------------------
-With RST_N held low for 20 us and EN high, the switches stay parked and Iint
-runs Vint down to its low rail, after which it charges VG, which stood at
-0.94 V at the first S2 closing in the CI run on commit 0e9000e, at tt.
-That closing shares X, at VSS, with VG, and the step reaches Vint through
-Cint before the OTA can answer: Vint fell to -0.35 V, forward-biasing the n+ junctions of the OTA's
-output. A start from the operating point (``make dcstart`` on commit f93e53a) went
-to -0.87 V, and its frame still decoded, with 2.6 ppm FS. The row
-startup_vint_floor (at least -0.1 V) now holds the figure and stands in
-signoff/pending. A fix needs a new control: Iint gated off, or Cint cleared,
-while RST_N is low, with its sequencer output, level shifter and layout. It
-has not been attempted.
+6.1 Vint below VSS after a start from the low rail
+--------------------------------------------------
+With RST_N held low for 20 us and EN high, the switches stayed parked and
+Iint ran Vint down to its low rail, after which it charged VG, which stood
+at 0.94 V at the first S2 closing in the CI run on commit 0e9000e, at tt.
+That closing shared X, at VSS, with VG, and the step reached Vint through
+Cint before the OTA could answer: Vint fell to -0.35 V, forward-biasing
+the n+ junctions of the OTA's output, and to -0.87 V from the operating
+point. A T-switch across Cint now holds VG = VINT = VCM while parked, and
+PARK falls only with the first S2 closing after the wait. Hand-run decks
+of the extracted core showed why that timing matters: released 1 us
+before the first closing, VINT's lowest point was 0.15 to 0.19 V over the
+three corners, with 3 us 0.03 V, and with 16 us, when Iint has run VINT
+down and VG up to 1.1 to 1.5 V, -0.36 to -0.48 V. On the stand-in at tt
+the lowest VINT of a start by RST_N is now 0.211 V and of a start by EN
+0.117 V.
+

@@ -21,11 +21,12 @@ INP,INN --------+                                                     |
 VDDA - divider -+- tap_matrix - bus A/B - cap_switches - Ci - X - S2 - VG -+- integrator - VINT - comparator - CMP
                       ^                      ^    ^                        |   (OTA, Cint)               |
                       |                      |    +- S1 to VSS       iint_mirror                          |
-                level_shifter x17 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
+                level_shifter x18 <- sg13g2 buffers <- sequencer (trip latch, OUT flip-flop) <-------------+
                       |                                     ^        |
                 nonoverlap (S1/S2, UP/DOWN)           CLK, RST_N,    +--> OUT (10 pF)
                                                       EN, FAST
 IREF -- bias (mirrors, VCM 0.5 V, VTH 1.2 V, power-down by EN)
+PARK -- park_switch across Cint (VG = VINT = VCM while parked)
 ```
 
 ## 2. Results
@@ -173,41 +174,63 @@ before, and 4.0 to 4.5 CPU minutes (athbridge performance, sections 1 and
 a reference run with reltol 1e-4 and the default chgtol at tt, ss_cold and
 ff_hot, both ends (`make settings`; athbridge performance, section 8).
 
-Each phase boundary of the conversion is read from the integrator ramp just
-before the trip that moves OUT. The figure read from OUT's edges is printed
-beside it as m3_out_error_ppm, and it is not the main figure: within the
-comparator's 5 mV hysteresis band the simulator takes some trips early, on
-the other solution, at every setting tried, the reltol 1e-4 reference
-included (`make trips`; athbridge failures, section 3.11). An early trip
-that ends a phase moves its OUT edge, while the ramp reading does not depend
-on when the trip came. Forced steps of 2.5 ns through the band brought the
-OUT reading within 7 ppm FS of the reference at tt, at twice the CPU, in a
-trial outside the decks (athbridge performance, section 8).
+M3 is read from OUT's edges, as a tester counts them, and that is the main
+figure (m3_error_ppm) of every conversion row. On the decks' 50 ns step
+the simulator used to take some comparator trips early within the
+hysteresis band, which moved the OUT edges that end a phase by up to 49 ns
+(athbridge failures, sections 3.11 and 3.12). The whole-circuit decks now
+put a breakpoint every 0.35 ns through each trip that ends a phase, from
+VINT falling to 25 mV above VTH until 250 ns after the trip, from an XSPICE
+source that reads the circuit and drives nothing in it
+(benches/trip_steps.sp). On the trip-timing bench this leaves a spread of
+0.19 to 0.32 ns over twelve trips and a median within 0.57 ns of a
+reltol 1e-5, 0.5 ns reference at tt, ss_cold and ff_hot (`make trips`,
+athbridge performance, section 3). The integrator-ramp reading, which does
+not depend on when the trip came, is printed beside the main figure as
+m3_ramp_error_ppm.
 
 ## 5. Use
 
-The test command and the records outside CI are make targets:
+The main job is one reduced conversion of the whole circuit on transistors
+at typical, at both ends of the range, on the stand-in cards of section 4:
+
+```
+make standin
+```
+
+It builds the sequencer library, the derived cards and the drawn core,
+starts each run from the operating point in the park, and prints for each
+imbalance Tph1, Tph2 and Tph3 (tph1_us, tph2_us, tph3_us) and M3 with its
+error, both read from OUT's edges as a tester counts them (m3,
+m3_error_ppm), with the integrator-ramp reading beside them (m3_ramp,
+m3_ramp_error_ppm). Each run takes 5 to 7 CPU minutes. The test command,
+which CI runs through `.ci/run`, is
+
+```
+make check
+```
+
+which builds everything, runs the Tcl and RTL tests, then `signoff run`
+whole on signoff/athbridge.toml and signoff/core.toml. The other targets are
+records outside CI:
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds the sequencer library, the derived cards and the drawn core, runs the Tcl and RTL tests, then `signoff run` whole on signoff/athbridge.toml and signoff/core.toml |
-| `make conversion` | the reduced conversion on the kit's cards at typical, imbalance -2 % and +2 %; it stops as section 4 says |
-| `make standin` | the same conversion on the derived cards, printing Tph1, Tph2, Tph3, M3 and its error |
 | `make sweep` | the stand-in at typical at five imbalances from -2 % to +2 % |
-| `make cable` | the stand-in at typical with 10 pF of cable against the rows' 100 pF |
+| `make cable` | the stand-in at typical, both ends, with 10 pF of cable against the rows' 100 pF |
 | `make reltol` | the stand-in at typical, +2 %, with reltol 1e-4 |
-| `make settings` | the stand-in at tt, ss_cold and ff_hot, both ends, on the decks' setting and on the reltol 1e-4 reference, compared by tcl/settings.tcl |
-| `make trips` | the comparator's trip delay on twelve falling ramps, on the decks' setting and on the reference |
-| `make dcstart` | the stand-in started from the DC operating point |
+| `make settings` | the stand-in at tt, ss_cold and ff_hot, both ends, on the decks' setting and on the reference (reltol 1e-4, fine steps through every trip), compared by tcl/settings.tcl |
+| `make trips` | the comparator's trip delay after twelve dump-sized steps, on the decks' setting and on a reltol 1e-5, 0.5 ns reference |
+| `make soak` | 13 stand-in conversions at points off the tuned ones (benches/soak.toml), tabled by tcl/soak.tcl |
 | `make fairness` | the block benches at typical on the kit's and on the derived cards |
 | `make layout` | the drawn core, build/layout/core.gds, from layout/core.py |
 | `make crossings` | each block's shortest bench and the stand-in conversion at the nine corner crossings of benches/crossings.toml |
 | `make mechanisms` | the model bench at tt, ss_cold and ff_hot, then each of the model's mechanisms switched off in turn (tcl/mechanisms.tcl) |
 | `make plots` | the datasheet charts in doc/plots, from the tables and logs of the last `make signoff` |
 | `make model-params` | the model bench at tt, whose +2 % parameters become tests/cases/frontend_tt.txt for the sequencer testbench |
+| `make conversion` | the same conversion as `make standin` on the kit's cards; it stops with 'timestep too small', as section 4 says |
 
-`make check` is also what CI runs, through `.ci/run`. Each record leaves its
-figures in build/records/NAME/spec/values.csv.
+Each record leaves its figures in build/records/NAME/spec/values.csv.
 
 ## 6. Sign-off
 
