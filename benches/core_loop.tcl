@@ -31,10 +31,7 @@ textfile::write [file join $folder core_open.spice] $text
 # Deck
 # ---------------------------------------------------------------------------
 
-set body [split [textfile::read [file join $root benches core_loop.sp]] \n]
-set deck [list [lindex $body 0] [textfile::read $env(SIGNOFF_HEADER)] ".include core_open.spice"]
-lappend deck [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
-textfile::write [file join $folder run.sp] [join $deck \n]
+ngrun::write_deck $folder [file join $root benches core_loop.sp] $env(SIGNOFF_HEADER) core_open.spice $root
 
 if {[catch {ngrun::run $folder $env(PDK_ROOT)} log]} {
     fail $log

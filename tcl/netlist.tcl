@@ -35,9 +35,11 @@ proc netlist::value {word} {
     return [expr {double($number)}]
 }
 
-# Moves the gate of every MOS in SUBCKT that sits on NET to a new port PORT.
-# Returns the edited text and the number of gates moved.
-proc netlist::break_gate {text subckt net port} {
+# Moves terminals of the MOS devices in SUBCKT to a new port PORT. pick is
+# a command that gets a device's words (name, drain, gate, source, bulk,
+# model) and returns the positions to move. Returns the edited text and the
+# number of terminals moved, and fails with NOTHING when none was.
+proc netlist::move_terminals {text subckt port pick nothing} {
     variable mos_models
     set result {}
     set inside 0
@@ -59,11 +61,15 @@ proc netlist::break_gate {text subckt net port} {
             set inside 0
         }
         if {$inside && [regexp {^[xm]} $first]
-            && [lsearch -exact $mos_models [string tolower [lindex $words 5]]] >= 0
-            && [lindex $words 2] eq $net} {
-            lset words 2 $port
-            set card [join $words " "]
-            incr moved
+            && [lsearch -exact $mos_models [string tolower [lindex $words 5]]] >= 0} {
+            set positions [{*}$pick $words]
+            foreach position $positions {
+                lset words $position $port
+                incr moved
+            }
+            if {[llength $positions]} {
+                set card [join $words " "]
+            }
         }
         lappend result $card
     }
@@ -71,9 +77,29 @@ proc netlist::break_gate {text subckt net port} {
         error "expected one subcircuit $subckt, found $found"
     }
     if {$moved == 0} {
-        error "no MOS gate on $net in $subckt"
+        error $nothing
     }
     return [list [join $result \n] $moved]
+}
+
+# Moves the gate of every MOS in SUBCKT that sits on NET to a new port PORT.
+proc netlist::break_gate {text subckt net port} {
+    move_terminals $text $subckt $port \
+        [list apply {{net words} {expr {[lindex $words 2] eq $net ? 2 : {}}}} $net] \
+        "no MOS gate on $net in $subckt"
+}
+
+# Moves the drain or source on NET of every MOS in SUBCKT gated by GATE to a
+# new port PORT.
+proc netlist::break_channel {text subckt gate net port} {
+    move_terminals $text $subckt $port \
+        [list apply {{gate net words} {
+            if {[lindex $words 2] ne $gate} {
+                return {}
+            }
+            lmap end {1 3} {expr {[lindex $words $end] eq $net ? $end : [continue]}}
+        }} $gate $net] \
+        "no MOS gated by $gate touches $net in $subckt"
 }
 
 # Capacitance from NET to every other net, summed over the capacitor cards,

@@ -33,6 +33,16 @@ proc ngrun::expand {path root} {
     return [join $result \n]
 }
 
+# Writes FOLDER/run.sp from the deck SOURCE: its title line, then the
+# signoff header HEADER, an include of NETLIST and the rest of the deck,
+# with $ROOT written in.
+proc ngrun::write_deck {folder source header netlist root} {
+    set body [split [textfile::read $source] \n]
+    set deck [list [lindex $body 0] [textfile::read $header] ".include $netlist"]
+    lappend deck [string map [list {$ROOT} $root] [join [lrange $body 1 end] \n]]
+    textfile::write [file join $folder run.sp] [join $deck \n]
+}
+
 # Runs FOLDER/run.sp, prints every "name = number" line of the log and
 # returns the log. A stop, an error line or a non-zero exit raises an error.
 proc ngrun::run {folder pdk_root} {

@@ -62,6 +62,35 @@ test break-port-taken {a port name already in use fails} -body {
 } -returnCodes error -result {core already has a port S2}
 
 # ---------------------------------------------------------------------------
+# Channel break
+# ---------------------------------------------------------------------------
+
+test channel-count {only channel ends on the net of devices with that gate} -body {
+    lindex [netlist::break_channel $flat core S2 VG VGPARK] 1
+} -result 1
+
+test channel-devices {the gate and the other end stay} -body {
+    set text [lindex [netlist::break_channel $flat core VG VG VGPARK] 0]
+    list [regexp -line {^X2 VGPARK VG a VSS } $text] \
+        [regexp -line {^X0 foldn VG tail tail } $text] \
+        [regexp -line {^X3 X S2 VG VSS } $text] \
+        [lindex [split $text \n] 1]
+} -result {1 1 1 {.subckt core VDDA VSS VG VINT S1 S2 VGPARK}}
+
+test channel-both-ends {a device with both ends on the net moves both} -body {
+    set text ".subckt core A G\nX0 A G A VSS sg13_hv_nmos w=1u l=1u\n.ends core"
+    lindex [netlist::break_channel $text core G A P] 1
+} -result 2
+
+test channel-none {a gate that touches no end on the net fails} -body {
+    netlist::break_channel $flat core S2 VINT VGPARK
+} -returnCodes error -result {no MOS gated by S2 touches VINT in core}
+
+test channel-port-taken {a port name already in use fails} -body {
+    netlist::break_channel $flat core S2 VG S1
+} -returnCodes error -result {core already has a port S1}
+
+# ---------------------------------------------------------------------------
 # Capacitance
 # ---------------------------------------------------------------------------
 
