@@ -66,14 +66,14 @@ puts "frame_errors = [outdecode::frame_errors $frame $trips]"
 # Comparator delay over every trip
 # ---------------------------------------------------------------------------
 # From Vint falling through VTH to the trip, at the crossing nearest the
-# trip within 1 us before it or 200 ns after it. The comparator's offset can
+# trip within 1 us either side of it. The comparator's offset can
 # put its trip before the crossing, so a delay can be negative. A trip with
 # no crossing in that window (a start below the threshold) is counted apart.
 set vth_column [outdecode::column $table vth]
 set falls [outdecode::crossings $time [lmap v $vint t $vth_column {expr {$v - $t}}] 0.0 fall]
 set delays {}
 set unpaired 0
-foreach trip $trips found [outdecode::nearest $trips $falls 1e-6 200e-9] {
+foreach trip $trips found [outdecode::nearest $trips $falls 1e-6 1e-6] {
     if {$found eq ""} {
         incr unpaired
     } else {

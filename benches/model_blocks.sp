@@ -113,6 +113,13 @@ edn     dnb      0        vdda dn 1
 vs1     s1       0        {vdd}
 vs2     s2       0        0
 
+* At ss_cold the operating points of these cores with the park released
+* did not converge: gmin and source stepping failed and the transient op
+* stopped with 'timestep too small'. 100 TOhm from every node to ground
+* carries them, and adds about 5 fA at 0.5 V, which only the printed
+* leakage figures (ileak_vg_pa, ileak_x_pa) see.
+.options rshunt=1e14
+
 .control
 op
 let on = v(vdda)

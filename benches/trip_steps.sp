@@ -4,9 +4,10 @@
 * Bench-side only: every element here reads the circuit and drives nothing
 * in it. ngspice has one step limit for a whole transient, so the fine steps
 * come from the corners of an XSPICE square source, which are breakpoints,
-* while a window is open. The window opens when VINT falls to 25 mV above VTH,
-* which covers the 5 mV band and up to about 20 mV of comparator offset in a
-* mismatch sample, and closes 250 ns after CMP rises, when OUT has settled.
+* while a window is open. The window opens when VINT falls to 40 mV above
+* VTH, which covers the 5 mV band and up to about 35 mV of comparator offset
+* in a mismatch sample (one sample of a CI run tripped 16 to 22 mV above
+* VTH), and closes 250 ns after CMP rises, when OUT has settled.
 * fine_steps = 0 turns the window off for a reference run
 * whose step limit alone is fine enough, and every_trip = 1 opens it at
 * every trip for a reference run of the conversion.
@@ -17,7 +18,7 @@
 * readers
 bband   band   0 v = v(VINT) - v(VTH)
 aband   [band] [far] band_level
-.model band_level adc_bridge (in_low=0.02499 in_high=0.025 rise_delay=0.1n fall_delay=0.1n)
+.model band_level adc_bridge (in_low=0.03999 in_high=0.04 rise_delay=0.1n fall_delay=0.1n)
 alogic  [OUT CMP] [out_d cmp_d] logic_level
 .model logic_level adc_bridge (in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=0.1n fall_delay=0.1n)
 

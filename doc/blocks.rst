@@ -36,6 +36,12 @@ main sizes of the first cut.
    * - integrator
      - the OTA, Cint as two anti-parallel 8 pF cap_cmim, 1 pF on VINT
      - Cint 16 pF
+   * - park_switch (in the drawn core)
+     - T-switch across Cint: VG to M and M to VINT on PARK, M to a
+       filtered tap of VCM on PARKB
+     - three NMOS 0.3/0.45 um; tap 19 kOhm rppd and 1 pF; 2.8 fA into VG
+       released at ff_hot, 6.7 aF from PARK to VG (extracted core,
+       signoff/core.toml benches park_leak and core_coupling)
    * - iint_mirror
      - stacked-diode cascoded PMOS mirror, 8:1
      - about 1.3 uA into VG
@@ -45,7 +51,7 @@ main sizes of the first cut.
    * - bias
      - IREF diode and 1:1 NMOS sinks, passive VCM and VTH string off VDDA, power-down by ENA
      - sinks 10 uA, string 10 uA
-   * - level_shifter
+   * - level_shifter (18 lines)
      - sg13g2_inv_1 on VDDD, HV pull-downs driven at the source with their
        gates at VDDD, cross-coupled HV PMOS
      - pull-downs 6/0.45 um, loads 0.5/1 um

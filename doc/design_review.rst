@@ -409,7 +409,7 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
      - The trip-timing budget was four times too loose, and a window of a
        few mV around VTH missed the comparator's regeneration.
      - serious
-     - The fine steps open when VINT falls to 25 mV above VTH, which covers
+     - The fine steps open when VINT falls to 40 mV above VTH, which covers
        the 5 mV band and the comparator offset of a mismatch sample, and
        close 250 ns after CMP rises. A bench-side counter of trips from
        OUT's first rise opens them only at the trips that end a phase. The

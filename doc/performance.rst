@@ -297,6 +297,44 @@ was chosen by this check together with the stops of section 2: trapezoidal
 integration also passed it at tt (8.5 against 15.7 ppm FS at a 20 ns step
 limit), but stopped at ss_cold.
 
+3.1 Fine steps through the phase-ending trips
+---------------------------------------------
+
+The whole-circuit decks now put a breakpoint every 0.35 ns through each
+trip that ends a phase (benches/trip_steps.sp), from VINT falling to 40 mV
+above VTH until 250 ns after CMP rises, and M3 is read from OUT's edges as
+the main figure. The trip-timing bench falls from dump-sized steps (0.1 V
+below VTH to 0.7 V above it in 200 ns, then 85 mV/us through VTH), twelve
+times, each crossing at another point of the steps, with the same window
+at every trip. ``make trips`` on commit 47e263b (the comparator's
+schematic on the derived cards, with its output load and the pin receiver)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - corner
+     - median delay (ns)
+     - spread (ns)
+     - trips more than 5 ns early
+   * - decks' (reltol 1e-3, chgtol 1e-12, 50 ns, corners every 0.35 ns through each trip)
+     - tt, ss_cold, ff_hot
+     - 27.62, 29.33, 22.49
+     - 0.26, 0.19, 0.32
+     - 0, 0, 0
+   * - reference (reltol 1e-5, 0.5 ns step limit throughout, window off)
+     - tt, ss_cold, ff_hot
+     - 28.14, 29.74, 23.06
+     - 0.19, 0.28, 0.16
+     - 0, 0, 0
+
+The spread is at most 0.32 ns and the median lies 0.51, 0.41 and 0.57 ns
+below the reference's, against the 1 ns asked. A corner every 0.45 ns left
+the medians 0.70 to 1.04 ns short and every 0.225 ns 0.15 to 0.23 ns
+(athbridge failures, section 3.14). A shift common to every trip cancels in
+M3.
+
 4. What the derived cards change
 ================================
 
@@ -896,3 +934,160 @@ set in volts around VTH, so a comparator offset of a few mV in a mismatch
 sample would move the trip out of it. It was run at tt only and is not in
 the decks; it is a lead for making the main figure the OUT reading, which
 stays open (athbridge failures, section 3.11).
+
+8.1 The settings record on OUT
+------------------------------
+
+With the fine steps through the phase-ending trips and M3 read from OUT,
+the record was made again on the decks of commit e40448c, the first frame
+after a start from the park. The reference is the decks' deck with reltol
+1e-4, the default chgtol of 1e-14 C and the fine steps at every trip
+(``-param every_trip=1``), so its steps are 0.35 ns or less through every
+trip. Its six runs were made by the first line of ``make settings`` by
+hand, held to six cores with taskset while a CI run held the other two and
+the soak's runs shared the six at low priority for part of the time; the
+decks' six by the second line, six at once on the same six cores. Both
+were read by ``tclsh tcl/settings.tcl build/records/settings tt ss_cold
+ff_hot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, imbalance
+     - decks' setting: M3 error, OUT / ramp (ppm FS)
+     - reference: OUT / ramp
+     - difference of M3, OUT / ramp
+     - CPU (s), decks' / reference
+   * - tt, -2 %
+     - 5.0 / 2.1
+     - 1.7 / 1.0
+     - 6.6 / 1.1
+     - 317 / 2,293
+   * - tt, +2 %
+     - 6.7 / 2.0
+     - 0.1 / 0.3
+     - 6.6 / 1.6
+     - 325 / 2,352
+   * - ss_cold, -2 %
+     - 6.6 / 1.7
+     - 5.3 / 5.2
+     - 11.9 / 7.0
+     - 403 / 3,098
+   * - ss_cold, +2 %
+     - 4.5 / 4.4
+     - 6.1 / 6.7
+     - 1.6 / 2.3
+     - 382 / 3,146
+   * - ff_hot, -2 %
+     - 0.6 / 5.3
+     - 0.9 / 0.2
+     - 1.4 / 5.5
+     - 336 / 2,106
+   * - ff_hot, +2 %
+     - 3.6 / 1.9
+     - 3.5 / 3.6
+     - 7.1 / 5.5
+     - 322 / 2,135
+
+The OUT reading of the decks' setting lies within 11.9 ppm FS of the
+reference's at every point, inside the 20 ppm FS asked, and the ramp
+reading within 7.0, inside 30. On the reference the two readings agree
+within 1.6 ppm FS, where the reference of section 8 read 277.8 ppm FS from
+OUT at ss_cold, +2 %. One conversion on the decks' setting took 5.3 to 5.6
+CPU minutes at tt and ff_hot and 6.4 to 6.7 at ss_cold with six runs on six
+cores, inside the 6 and 8 minutes asked.
+
+9. The soak
+===========
+
+``make soak`` runs the stand-in conversion (derived HV cards, extracted
+core, the decks' setting with the fine steps through the phase-ending
+trips) once at each of 13 points off the tuned ones: all three processes,
+VDDA 3.0 to 3.6 V, -40 to 105 C, the clock and IREF 5 to 10 % off in
+either direction and leads of 10 to 50 Ohm, with passives at their slow or
+fast corner at four points (benches/soak.toml and SOAK_POINTS in the
+Makefile). soak_04 and soak_13 are the fast, cold, high-supply point of
+design review finding 23 with the clock and IREF 10 % off in opposite and
+in the same directions. tcl/soak.tcl tables the runs and fails unless every
+one runs through and decodes. The record was made on commit e40448c, six
+runs at a time on six cores with other runs beside them, so the CPU
+seconds are those of a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - process, VDDA, temperature
+     - imbalance, clock, IREF, lead
+     - M3 error, OUT / ramp (ppm FS)
+     - CPU (s), iterations
+   * - soak_01
+     - tt, 3.15 V, 0 C
+     - +1.3 %, +10 %, -10 %, 30 Ohm
+     - 16.64 / 12.29
+     - 330, 130,725
+   * - soak_02
+     - ss, 3.45 V, 85 C
+     - -1.7 %, -10 %, +10 %, 50 Ohm
+     - 2.45 / 2.95
+     - 418, 168,589
+   * - soak_03
+     - ff, 3.0 V, -20 C
+     - +0.5 %, +10 %, +10 %, 20 Ohm
+     - 4.54 / 2.01
+     - 362, 141,948
+   * - soak_04
+     - ff, 3.6 V, -40 C
+     - +2 %, -10 %, -10 %, 10 Ohm
+     - 0.63 / 1.54
+     - 478, 164,157
+   * - soak_05
+     - ss, 3.0 V, -40 C, slow passives
+     - +1.9 %, -10 %, -10 %, 50 Ohm
+     - 8.46 / 0.97
+     - 517, 162,762
+   * - soak_06
+     - tt, 3.6 V, 105 C
+     - -1.1 %, +10 %, -10 %, 10 Ohm
+     - 4.06 / 7.27
+     - 418, 167,641
+   * - soak_07
+     - ss, 3.3 V, 50 C, fast passives
+     - +0.7 %, +5 %, +5 %, 40 Ohm
+     - 6.75 / 4.92
+     - 316, 129,312
+   * - soak_08
+     - ff, 3.3 V, 105 C, slow passives
+     - -0.4 %, -5 %, -5 %, 25 Ohm
+     - 0.57 / 1.60
+     - 355, 144,673
+   * - soak_09
+     - tt, 3.0 V, -40 C
+     - -1.9 %, -10 %, +10 %, 50 Ohm
+     - 29.48 / 10.55
+     - 422, 143,386
+   * - soak_10
+     - ss, 3.6 V, 105 C
+     - +1.5 %, +10 %, +10 %, 15 Ohm
+     - 19.05 / 22.32
+     - 333, 146,613
+   * - soak_11
+     - ff, 3.15 V, 60 C, fast passives
+     - -0.9 %, +10 %, -10 %, 50 Ohm
+     - 0.19 / 5.36
+     - 316, 141,215
+   * - soak_12
+     - tt, 3.45 V, 25 C
+     - +0.1 %, -10 %, -10 %, 35 Ohm
+     - 7.49 / 4.81
+     - 372, 164,885
+   * - soak_13
+     - ff, 3.6 V, -40 C
+     - +2 %, +10 %, +10 %, 10 Ohm
+     - 2.06 / 1.61
+     - 413, 154,275
+
+Every point ran through and decoded, with no frame error, and the worst
+figure read from OUT is 29.5 ppm FS (soak_09), inside the specification's
+500 ppm FS. No setting was changed for the soak: the decks' setting is the
+one of the CI run, and no point stopped, so no other setting was needed.

@@ -41,8 +41,11 @@ module conversion_tb;
   always @(posedge control[18])
     $display("released %.12e", $realtime * 1.0e-9);
 
+  realtime last_rise = 0.0;
+
   always @(posedge control[17]) begin
     framed = 1'b1;
+    last_rise = $realtime;
     $display("rise %.12e", $realtime * 1.0e-9);
   end
 
@@ -68,7 +71,16 @@ module conversion_tb;
     fast = fast_arg[0];
     n    = fast ? 32 : 1024;
 
-    // a run that stalls is a failure, never a short frame
+    // A run that stalls is a failure, never a short frame. OUT rises at
+    // least once every phase, n intervals of at most about 12 us, so a gap
+    // of 25 us an interval with no rise is a stall.
+    fork
+      forever begin
+        #(n * 25.0e3);
+        if ($realtime - last_rise > n * 25.0e3)
+          $fatal(1, "conversion_tb: no rise of OUT for %0.1f ms, %0d intervals", ($realtime - last_rise) * 1.0e-6, intervals);
+      end
+    join_none
     fork
       begin
         #1000.0 rst_n = 1'b1;

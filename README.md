@@ -180,7 +180,7 @@ the simulator used to take some comparator trips early within the
 hysteresis band, which moved the OUT edges that end a phase by up to 49 ns
 (athbridge failures, sections 3.11 and 3.12). The whole-circuit decks now
 put a breakpoint every 0.35 ns through each trip that ends a phase, from
-VINT falling to 25 mV above VTH until 250 ns after the trip, from an XSPICE
+VINT falling to 40 mV above VTH until 250 ns after the trip, from an XSPICE
 source that reads the circuit and drives nothing in it
 (benches/trip_steps.sp). On the trip-timing bench this leaves a spread of
 0.19 to 0.32 ns over twelve trips and a median within 0.57 ns of a
