@@ -19,7 +19,10 @@ was eased. The last column names the run or test that covers each fault, and
 section 4 gives the figures seen so far. Section 5 gives the coupling of X
 and VG in the drawn core and its effect on M3. A review of the drawn core
 and the model added findings 13 to 17; section 6 gives what has been done on
-13, 14 (its simulator part), 15 and 17, and leaves the rest open.
+13, 14 (its simulator part), 15 and 17. A review of the pin figure, the
+start, the drawn periphery and AC excitation added findings 18 to 23, and
+the table holds what has been done on 16 to 20 and 23; 21 and 22 belong to
+the AC excitation, which is not built.
 
 2. Findings
 ===========
@@ -410,13 +413,16 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
        few mV around VTH missed the comparator's regeneration.
      - serious
      - The fine steps open when VINT falls to 40 mV above VTH, which covers
-       the 5 mV band and the comparator offset of a mismatch sample, and
+       the 5 mV band and the comparator offset of a mismatch sample (one
+       tripped 16 to 22 mV above VTH), and
        close 250 ns after CMP rises. A bench-side counter of trips from
        OUT's first rise opens them only at the trips that end a phase. The
        trip-timing bench now falls from dump-sized steps at 85 mV/us.
      - ``make trips`` at tt, ss_cold and ff_hot: spread 0.26, 0.19 and
-       0.32 ns, median 0.51, 0.41 and 0.57 ns from a reltol 1e-5, 0.5 ns
-       run (athbridge performance, section 3); ``make settings``
+       0.24 ns, median 0.50, 0.41 and 0.64 ns from a reltol 1e-5, 0.5 ns
+       run (athbridge performance, section 3.1); ``make settings``: OUT
+       within 11.9 ppm FS of a reference with steps of 0.35 ns through
+       every trip (section 8.1)
    * - 20
      - Fine steps through every trip, extracted blocks, the AC bench and
        start rows of their own would not fit CI on two cores.

@@ -311,9 +311,34 @@ when`` on the counter's output, was first ignored, because the deck saves
 only the vectors that it names and that one was not among them, and five
 runs went on to tstop.
 
+3.17 The model's block cores at ss_cold
+---------------------------------------
+With the park switch in the drawn core, the model bench's block deck
+(benches/model_blocks.sp) stopped at ss_cold in the two-core CI run of
+commit c34d596: at the operating point after S1 opened and S2 closed,
+dynamic and true gmin stepping and source stepping failed and the
+transient op stopped with 'timestep too small'. tt and ff_hot ran. On a
+copy of that deck a nodeset of the switch's inner nodes did not help, and
+a higher iteration limit (itl1 1000) still fell back to the transient op;
+rshunt 1e14 (100 TOhm from every node to ground) carried
+every operating point without stepping, where 1e15 needed the transient
+op again. The deck now sets rshunt 1e14. It adds about 5 fA at 0.5 V, which
+reaches only the printed leakage figures, not the model's parameters. The
+model bench then ran at all three corners (model_m3_error 2.9 to 3.9 ppm
+FS). The model failing at one corner also made both circuit faults of the
+model uncatchable in that run, since the row already failed without them.
 
-4. Drawn core
-=============
+3.18 A mismatch sample's offset outside the window
+--------------------------------------------------
+In the same CI run, mismatch sample 8 tripped with VINT 16 to 22 mV above
+VTH, the comparator's offset in that draw. Its conversion decoded and read
+17.0 ppm FS from OUT, but the post script's pairing of trips with VTH
+crossings allowed a trip at most 200 ns before its crossing, so no trip
+was paired and the script stopped. The fine-step window, then opening 25 mV
+above VTH, also covered that sample's band only just. The window now opens
+40 mV above VTH, and a trip is paired with the nearest crossing within 1 us
+either side.
+
 
 4.1 M3 error grew without the estimated load on X
 -------------------------------------------------
@@ -447,6 +472,16 @@ reduced conversion beside it differs from it by 28.0 ppm FS, so the
 transistors move with the model (``signoff sim signoff/athbridge.toml
 standin_conversion --corner ff_hot --at imbalance=-0.02 -D
 standin_with=-model`` on a patched copy).
+
+5.4.1 The 4:1 mirror fault ran the model to its time limit
+------------------------------------------------------------
+With the new start, the Iint mirror drawn 4:1 keeps CMP high, so the
+recovery never ends, OUT never rises and the model's conversion ran its
+back-to-back dumps to its limit of 200 us an interval (204.8 ms) at every
+corner: the faults group took 860 s in the two-core CI run of commit
+c34d596, against 215 s before. The conversion testbench now also stops
+when OUT has not risen for 25 us an interval, well above the longest phase.
+The fault is still not caught, since the row gives no value (section 5.4).
 
 5.5 The loop gain taken for the OTA's gain
 ------------------------------------------

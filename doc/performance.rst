@@ -306,7 +306,7 @@ above VTH until 250 ns after CMP rises, and M3 is read from OUT's edges as
 the main figure. The trip-timing bench falls from dump-sized steps (0.1 V
 below VTH to 0.7 V above it in 200 ns, then 85 mV/us through VTH), twelve
 times, each crossing at another point of the steps, with the same window
-at every trip. ``make trips`` on commit 47e263b (the comparator's
+at every trip. ``make trips`` on commit d356067 (the comparator's
 schematic on the derived cards, with its output load and the pin receiver)
 gave:
 
@@ -320,17 +320,19 @@ gave:
      - trips more than 5 ns early
    * - decks' (reltol 1e-3, chgtol 1e-12, 50 ns, corners every 0.35 ns through each trip)
      - tt, ss_cold, ff_hot
-     - 27.62, 29.33, 22.49
-     - 0.26, 0.19, 0.32
+     - 27.63, 29.35, 22.44
+     - 0.26, 0.19, 0.24
      - 0, 0, 0
    * - reference (reltol 1e-5, 0.5 ns step limit throughout, window off)
      - tt, ss_cold, ff_hot
-     - 28.14, 29.74, 23.06
-     - 0.19, 0.28, 0.16
+     - 28.14, 29.76, 23.08
+     - 0.19, 0.31, 0.14
      - 0, 0, 0
 
-The spread is at most 0.32 ns and the median lies 0.51, 0.41 and 0.57 ns
-below the reference's, against the 1 ns asked. A corner every 0.45 ns left
+The spread is at most 0.26 ns and the median lies 0.50, 0.41 and 0.64 ns
+below the reference's, against the 1 ns asked. The same record with the
+window opening at 25 mV (commit 47e263b) gave 0.26, 0.19 and 0.32 ns of
+spread and 0.51, 0.41 and 0.57 ns from the reference. A corner every 0.45 ns left
 the medians 0.70 to 1.04 ns short and every 0.225 ns 0.15 to 0.23 ns
 (athbridge failures, section 3.14). A shift common to every trip cancels in
 M3.

@@ -170,9 +170,13 @@ nodes of the logic cells, shifters and non-overlap drivers from setting the
 step at every control-line edge. A stand-in conversion at the three corners
 takes 108,000 to 149,000 iterations on it, against 370,000 to 442,000
 before, and 4.0 to 4.5 CPU minutes (athbridge performance, sections 1 and
-7). Its main M3 figure lies within 8.1 ppm FS of
-a reference run with reltol 1e-4 and the default chgtol at tt, ss_cold and
-ff_hot, both ends (`make settings`; athbridge performance, section 8).
+7). Its M3 read from OUT lies within 11.9 ppm FS of a reference run with
+reltol 1e-4, the default chgtol and steps of 0.35 ns through every trip at
+tt, ss_cold and ff_hot, both ends, and its ramp reading within 7.0
+(`make settings` on commit e40448c; athbridge performance, section 8.1).
+A soak of 13 conversions at points off the tuned ones ran through and
+decoded at every point, worst 29.5 ppm FS from OUT (`make soak`; athbridge
+performance, section 9).
 
 M3 is read from OUT's edges, as a tester counts them, and that is the main
 figure (m3_error_ppm) of every conversion row. On the decks' 50 ns step
@@ -183,9 +187,9 @@ put a breakpoint every 0.35 ns through each trip that ends a phase, from
 VINT falling to 40 mV above VTH until 250 ns after the trip, from an XSPICE
 source that reads the circuit and drives nothing in it
 (benches/trip_steps.sp). On the trip-timing bench this leaves a spread of
-0.19 to 0.32 ns over twelve trips and a median within 0.57 ns of a
+0.19 to 0.26 ns over twelve trips and a median within 0.64 ns of a
 reltol 1e-5, 0.5 ns reference at tt, ss_cold and ff_hot (`make trips`,
-athbridge performance, section 3). The integrator-ramp reading, which does
+athbridge performance, section 3.1). The integrator-ramp reading, which does
 not depend on when the trip came, is printed beside the main figure as
 m3_ramp_error_ppm.
 
