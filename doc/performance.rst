@@ -1093,3 +1093,21 @@ Every point ran through and decoded, with no frame error, and the worst
 figure read from OUT is 29.5 ppm FS (soak_09), inside the specification's
 500 ppm FS. No setting was changed for the soak: the decks' setting is the
 one of the CI run, and no point stopped, so no other setting was needed.
+
+10. CI of the start and the OUT reading
+=======================================
+
+``.ci/run`` on commit c34d596, in a fresh clone beside a copy of the
+shared documents with an empty HOME and ``taskset -c 0,1``, exited 2 after
+5,528 s (92.1 minutes): the model's block deck stopped at ss_cold and one
+mismatch sample's trips lay outside the post script's pairing (athbridge
+failures, sections 3.17 and 3.18), and the faults group took 860 s
+(section 5.4.1 there). After those fixes, ``.ci/run`` on commit d356067 in
+a fresh clone beside a copy of the shared documents, with an empty HOME, on
+all 8 cores, exited 0 in 1,876 s: SIGNOFF OPEN athbridge, with only the six
+'tool:' rows and the fault strong_iint_mirror open, and SIGNOFF PASS core.
+From OUT, the stand-in read 1.36 to 4.98 ppm FS at the three corners, 0.13
+to 10.09 over the ten mismatch samples, 2.25 to 6.59 after a start by EN,
+and 0.937 mW at tt; the lowest VINT was 0.211 V after a start by RST_N and
+0.094 V after a start by EN. The two-core run of commit d356067 was not
+made, so its wall time on two cores is not known.
