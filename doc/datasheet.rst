@@ -28,7 +28,10 @@ in the fast mode. A tester counts the phase times and forms
     M3 = (Tph1 - Tph3) / (Tph2 - Tph3) = 32 Vout / VBS
 
 in which Iint, the capacitor values, the offset charge and the comparator
-delay cancel. Full scale is the M3 span of 1.28 over a +/-2 % imbalance.
+delay cancel while each stays the same through the frame. A change of IREF
+or VDDA within a frame, and the low-frequency noise of Iint, are not
+cancelled. Each enters M3 scaled by the ratio of the offset packet to the
+reference packet. Full scale is the M3 span of 1.28 over a +/-2 % imbalance.
 Errors are given in ppm of that span (ppm FS), after calibration and with no
 trim.
 
@@ -87,7 +90,8 @@ The IP has the following pins.
    * - IREF
      - input
      - VDDA
-     - reference current, 10 uA into the pin
+     - reference current, 10 uA into the pin, held constant through each
+       frame
    * - CLK
      - input
      - VDDD
@@ -124,13 +128,14 @@ valid one. A tester takes an offset, signal and reference phase in a row.
 The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
-figure comes from the CI run of `.ci/run` on commit cddb0f6, on two cores,
-which ran `signoff run` on signoff/athbridge.toml and signoff/core.toml. "Extracted"
-means the drawn core's extracted netlist with the other blocks as
-schematics. "Stand-in" marks the derived HV
-cards on which the whole-circuit rows are shown while the kit's cards stop
-(README, section 4); a stand-in figure is not a sign-off of the row that it
-stands in for.
+figure comes from the CI run of `.ci/run` on commit b73532d, on two cores,
+which ran `signoff run` on signoff/athbridge.toml and signoff/core.toml.
+"Extracted" means the drawn core's extracted netlist with the other blocks
+as schematics. "Stand-in" marks the derived HV cards on which the
+whole-circuit rows are shown while the kit's cards stop (README, section
+4); a stand-in figure is not a sign-off of the row that it stands in for.
+Every whole-circuit run starts from the operating point in the park, and M3
+is read from OUT's edges of the first frame after that start.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +149,7 @@ stands in for.
    * - M3 error, full conversion (1024 intervals a phase), worst of nine
        imbalances from -2 % to +2 %
      - <= 200 ppm FS (stretch 100)
-     - 3.8, 3.8, 3.7 ppm FS
+     - 3.9, 3.8, 2.9 ppm FS
      - tt, ss_cold, ff_hot
      - model with the OTA's transfer and loop, the capacitances, the taps
        and the slew from the extracted core, and the bias, Iint mirror and
@@ -156,17 +161,16 @@ stands in for.
      - model, bench model
    * - M3 error, reduced conversion (32 intervals a phase), -2 % and +2 %
      - <= 500 ppm FS
-     - 6.6 and 3.9; 1.2 and 5.6; 6.8 and 0.4 ppm FS
+     - 1.83 and 1.90; 1.36 and 2.23; 4.98 and 1.38 ppm FS
      - tt; ss_cold; ff_hot
-     - extracted, stand-in, bench standin_conversion, read from the
-       integrator ramp; on the kit's cards the run stops between 4.4 us
-       and 112.2 us
+     - extracted, stand-in, bench standin_conversion; on the kit's cards
+       the run stops between 21.7 us and 80.4 us
    * - M3 error, reduced conversion, +2 %, ten mismatch samples
      - <= 500 ppm FS
-     - worst 5.8 ppm FS
+     - worst 10.09 ppm FS
      - tt
      - extracted, stand-in, bench standin_conversion; on the kit's cards
-       the runs stop between 4.4 us and 24.1 us
+       the runs stop between 21.6 us and 73.9 us
    * - frame errors of the reduced conversion
      - 0
      - 0
@@ -174,14 +178,14 @@ stands in for.
      - extracted, stand-in, bench standin_conversion
    * - model against transistors, M3 of the reduced conversion, -2 % and +2 %
      - <= 300 ppm FS
-     - 9.4 and 1.5 ppm FS
+     - 4.9 and 1.6 ppm FS
      - tt
      - model and extracted, stand-in, bench standin_conversion (the model
        runs after the transistor run); on the kit's cards the transistor
        run stops
    * - the same at every corner (project row)
      - <= 50 ppm FS
-     - 9.4 and 1.5; 3.3 and 4.6; 14.8 and 1.4 ppm FS
+     - 4.9 and 1.6; 5.6 and 2.0; 8.0 and 2.8 ppm FS
      - tt; ss_cold; ff_hot
      - model and extracted, stand-in, bench standin_conversion
    * - integrator phase margin with Cint and the sampling load, S2 closed
@@ -192,34 +196,56 @@ stands in for.
      - schematic with the extracted wiring, bench integrator
    * - the same on the drawn core
      - >= 55 deg
-     - 75.7, 76.0, 75.1 deg
+     - 75.8, 76.0, 75.2 deg
      - tt, ss_cold, ff_hot
      - extracted, bench core_loop
    * - thermal noise referred to Vout, one 1024-interval phase, estimated
        from .noise
      - <= 2 uV rms
-     - 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03)
+     - 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03). Iint's noise is not
+       included
      - tt
      - schematic, bench noise
    * - supply power, divider string included, bridge excluded
      - <= 1.8 mW
-     - 0.936 mW (VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer
-       0.0056)
+     - 0.937 mW (VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer
+       0.0068)
      - tt
      - extracted, stand-in, and the sequencer's gate netlist on the kit's
-       cards, bench standin_conversion at +2 %, over 20 us to 0.9 ms of its
-       own run, with the sequencer's windows run after it
+       cards, bench standin_conversion at +2 %, from 60 us to the end of
+       its own run, with the sequencer's windows run after it
    * - lowest X and lowest VG over the conversion
      - >= -0.1 V, >= 0.1 V
-     - -0.029 V (ff_hot), 0.144 V (tt)
+     - -0.029 V (ff_hot), 0.151 V (tt)
      - all
      - extracted, stand-in, bench standin_conversion
-   * - lowest and highest Vint through a start from the low rail
-       (project rows)
+   * - frame errors of the first frame after a start by RST_N and by EN
+     - 0
+     - 0, 0
+     - all
+     - extracted, stand-in, benches standin_conversion (both ends) and
+       standin_en_start (+2 %)
+   * - M3 error of the first frame after a start by EN, +2 % (project row)
+     - <= 500 ppm FS
+     - 5.89, 2.25, 6.59 ppm FS
+     - tt, ss_cold, ff_hot
+     - extracted, stand-in, bench standin_en_start
+   * - lowest and highest Vint through a start by RST_N and its first
+       frame (project rows)
      - >= -0.1 V, <= 3.4 V
-     - -0.350 V (missed, in signoff/pending), 1.901 V
-     - tt
-     - extracted, stand-in, bench standin_startup
+     - 0.211 V (tt), 2.077 V (ff_hot)
+     - all
+     - extracted, stand-in, bench standin_conversion
+   * - the same through a start by EN (project rows)
+     - >= -0.1 V, <= 3.4 V
+     - 0.094 V (ss_cold), 2.083 V (ff_hot)
+     - all
+     - extracted, stand-in, bench standin_en_start
+   * - released park switch's current into VG (project row)
+     - <= 25 fA
+     - 2.84 fA (ff_hot)
+     - all
+     - extracted, bench park_leak
    * - level-shifter outputs beyond the rails
      - <= 50 mV
      - 6.2, 4.3, 7.6 mV
@@ -227,7 +253,7 @@ stands in for.
      - schematic, bench level_shifter
    * - sequencer setup and hold slack, 5 % derate
      - >= 0 ns
-     - 23.68 ns (slow cells), 0.102 ns (fast cells)
+     - 23.68 ns (slow cells), 0.098 ns (fast cells)
      - cell corners
      - routed netlist, bench flow
 
@@ -254,18 +280,18 @@ The next table gives figures of the same run that no row holds.
      - 20.50, 14.45
    * - OTA loop with S2 closed, extracted core: DC gain (dB), unity gain
        (MHz)
-     - 68.2, 14.9
+     - 68.2, 14.8
      - 69.0, 14.5
      - 67.2, 14.4
    * - OTA's own gain at VTH, from the extracted core's static transfer (dB)
      - 74.3
      - 74.8
      - 73.5
-   * - comparator delay over the trips of the stand-in conversion, minimum,
-       median and maximum (ns), -2 %
-     - -19.7, 18.1, 41.0
-     - -15.9, 22.5, 45.5
-     - -25.6, 12.9, 34.6
+   * - comparator delay over every trip of the stand-in conversion,
+       minimum, median and maximum (ns), -2 %
+     - -19.8, 18.5, 42.3
+     - -18.0, 24.6, 42.3
+     - -29.8, 13.2, 35.8
    * - integrator slew, 11 pC packet (V/us)
      - 6.46
      - 5.80
@@ -275,19 +301,21 @@ The next table gives figures of the same run that no row holds.
      - 29.6, 4.57
      - 22.0, 4.63
    * - sequencer VDDD power on transistors (uW)
-     - 5.6
+     - 6.8
      - not run
      - not run
 
-The model's error is largest at -2 % at every corner (3.7 to 3.8 ppm FS),
+The model's error is largest at -2 % at every corner (2.9 to 3.9 ppm FS),
 and it comes from the change of the OTA's gain over the integrator's swing
-(athbridge failures, section 5.8). The comparator delays are measured from
-Vint falling through VTH to the trip, on the decks' 50 ns step limit; a
-negative delay is a trip taken before the crossing, within the hysteresis
-band, which is the simulator's (athbridge failures, sections 3.11 and
-3.12). In the ten mismatch samples the median delay ranges from -180 to
-186 ns, the comparator's offset under mismatch, which is the same at every
-trip and cancels.
+(athbridge failures, section 5.8). The comparator delays are measured over
+every trip of the run, from Vint falling through VTH to the trip. Only the
+trips that end a phase are taken on steps of 0.35 ns (README, section 4).
+The others are on the decks' 50 ns step limit, where a negative delay is a
+trip taken before the crossing within the hysteresis band, which is the
+simulator's (athbridge failures, sections 3.11 and 3.12). In the ten
+mismatch samples the median delay ranges from -230.9 to 150.3 ns, the
+comparator's offset under mismatch, which is the same at every trip and
+cancels.
 
 5. Typical characteristics
 ==========================

@@ -450,3 +450,9 @@ from the coupling is in the extracted-core conversion (section 4, finding 3).
        to 105 C, clock and IREF 5 to 10 % off either way, leads of 10 to
        50 Ohm).
      - ``make soak`` (athbridge performance, section 9)
+   * - 24
+     - Iint and the offset charge were said to cancel, but an IREF or VDDA
+       change within a frame and Iint's low-frequency noise do not.
+     - moderate
+     - Datasheet and README state the condition.
+     - none; benches hold IREF and VDDA constant

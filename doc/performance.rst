@@ -1111,3 +1111,18 @@ to 10.09 over the ten mismatch samples, 2.25 to 6.59 after a start by EN,
 and 0.937 mW at tt; the lowest VINT was 0.211 V after a start by RST_N and
 0.094 V after a start by EN. The two-core run of commit d356067 was not
 made, so its wall time on two cores is not known.
+
+``.ci/run`` on commit b73532d, in a fresh clone with nothing beside it (so
+signoff's lock check was not applicable) and an empty HOME, held with
+``taskset -c 0,1``, exited 0 in 8,762 s (146.0 minutes): 8,215 s in the
+spec group of athbridge, 480 s in its faults group and under two minutes for
+the core. The records of README section 5 ran on cores 2 to 7 for all but
+about 40 minutes of it. The stand-in conversions took 547 to 569 s of CPU
+each while nothing else ran and 595 to 693 s beside the records, and all
+ngspice runs of the spec group took 15,502 s, which alone is 129 minutes on
+two cores. The run ended SIGNOFF OPEN athbridge, with the six 'tool:' rows
+and strong_iint_mirror open, and SIGNOFF PASS core; 142 Tcl cases and 15
+sequencer cases passed. Every figure that the run of commit d356067 gave
+above is the same here. On this machine a stand-in conversion takes about
+550 CPU s, against the 300 s of the budget in section 6.2, so the spec
+group does not fit 110 minutes on two cores.

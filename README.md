@@ -7,7 +7,10 @@ divider of van der Goes and Meijer under three-signal calibration, carried to
 The output is a period-modulated square wave. A tester counts the three phase
 times and forms M3 = (Tph1 - Tph3)/(Tph2 - Tph3) = 32 Vout/VBS, in which the
 integrating current, the capacitor values, the offset charge and the
-comparator delay cancel. Full scale is the M3 span of 1.28 over a +/-2 %
+comparator delay cancel while each stays the same through the frame. A
+change of IREF or VDDA within a frame, and the low-frequency noise of Iint,
+are not cancelled. Each enters M3 scaled by the ratio of the offset packet
+to the reference packet. Full scale is the M3 span of 1.28 over a +/-2 %
 bridge imbalance.
 
 ## 1. Block diagram
@@ -34,49 +37,56 @@ PARK -- park_switch across Cint (VG = VINT = VCM while parked)
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
 it. Every figure is from the CI run of `.ci/run` on a fresh clone of commit
-cddb0f6, held to two cores with taskset, which ran `signoff run` whole on
-signoff/athbridge.toml and signoff/core.toml (athbridge performance,
-section 6.3). The core (divider, tap
-matrix, sampling capacitors, their switches and the integrator) is drawn, and
-the whole-circuit runs and the model's block simulations use its extracted
-netlist with the other blocks as schematics. The block benches simulate
-schematics. "Kit" marks the kit's model cards, "stand-in" the derived HV
-cards of section 4. Unmet rows are listed in signoff/pending with their
-reasons.
+b73532d, with nothing beside the clone and an empty HOME, held to two cores
+with taskset, which ran `signoff run` whole on signoff/athbridge.toml and
+signoff/core.toml (athbridge performance, section 10). The core (divider,
+tap matrix, sampling capacitors, their switches, the park switch and the
+integrator) is drawn, and the whole-circuit runs and the model's block
+simulations use its extracted netlist with the other blocks as schematics.
+The block benches simulate schematics. "Kit" marks the kit's model cards,
+"stand-in" the derived HV cards of section 4. Every conversion row reads M3
+from OUT's edges, as a tester counts them, and every whole-circuit run
+starts from the operating point in the park, so its frame is the first after
+a start. Unmet rows are listed in signoff/pending with their reasons.
 
 | row | limit | figure | source, cards | run that made it |
 |---|---|---|---|---|
 | integrator_pm: phase margin, worse of S2 closed and open | >= 55 deg | 78.7 deg (tt), 78.8 (ss_cold), 78.4 (ff_hot) | schematic with extracted wiring loads, kit | `signoff run signoff/athbridge.toml`, bench integrator |
-| core_integrator_pm: the same on the drawn core | >= 55 deg | 75.7 deg (tt), 76.0 (ss_cold), 75.1 (ff_hot) | extracted core, kit | `signoff run signoff/core.toml`, bench core_loop |
-| core DRC and LVS | 0 errors, match | 0 errors; 117 devices and 42 ports match; 74,616 um2, 1,987 fF of wiring | layout | same run |
-| core_shielding: X or VG to a bus or another control line | <= 10 aF | 2.9 aF (VG to S1); 0 to every bus and control line but S1 and S2 | extracted core | same run, bench core_coupling |
-| noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
-| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %: 3.8 ppm FS (tt, -2 %), 3.8 (ss_cold), 3.7 (ff_hot) | model; the OTA's static transfer and loop, the capacitances, the taps and the slew from the extracted core, bias, Iint mirror and comparator from their schematics, kit | same run, bench model |
+| core_integrator_pm: the same on the drawn core | >= 55 deg | 75.8 deg (tt), 76.0 (ss_cold), 75.2 (ff_hot) | extracted core, kit | `signoff run signoff/core.toml`, bench core_loop |
+| core DRC and LVS | 0 errors, match | 0 errors; 122 devices and 44 ports match; 74,616 um2, 2,017 fF of wiring | layout | same run |
+| core_shielding: X or VG to a bus or another control line | <= 10 aF | 6.7 aF (VG to PARK); VG to S1 2.9 aF; 0 to every bus and control line but S1, S2 and PARK | extracted core | same run, bench core_coupling |
+| core_park_leak: released park switch into VG (project row) | <= 25 fA | 0.084 fA (tt), 0.0056 (ss_cold), 2.84 (ff_hot) | extracted core | same run, bench park_leak |
+| noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise. Iint's noise is not included | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
+| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %, at -2 % at every corner: 3.9 ppm FS (tt), 3.8 (ss_cold), 2.9 (ff_hot) | model; the OTA's static transfer and loop, the capacitances, the taps and the slew from the extracted core, bias, Iint mirror and comparator from their schematics, kit | same run, bench model |
 | model_m3_error_stretch (stretch) | <= 100 ppm FS | met, as model_m3_error | model | same run |
 | conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 32.0 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
-| model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops as function_tt does | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
-| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 9.4 ppm FS (-2 %), 1.5 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
-| standin_model_corners: the same at every corner (project row) | <= 50 ppm FS | 9.4 and 1.5 (tt), 3.3 and 4.6 (ss_cold), 14.8 and 1.4 (ff_hot), at -2 % and +2 % | model and extracted core, stand-in | same run |
-| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 7.2 us (-2 %) and 4.4 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
-| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops between 52.1 us and 112.2 us at ss_cold and ff_hot | extracted core, kit | same run; pending, 'tool:' |
+| model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops at 21.7 us (-2 %) and 27.1 us (+2 %) | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
+| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 4.9 ppm FS (-2 %), 1.6 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
+| standin_model_corners: the same at every corner (project row) | <= 50 ppm FS | 4.9 and 1.6 (tt), 5.6 and 2.0 (ss_cold), 8.0 and 2.8 (ff_hot), at -2 % and +2 % | model and extracted core, stand-in | same run |
+| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 21.7 us (-2 %) and 27.1 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
+| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops at 41.1 us at ss_cold and at 32.6 us and 80.4 us at ff_hot | extracted core, kit | same run; pending, 'tool:' |
 | reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
-| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 4.4 us and 24.1 us | extracted core, kit | same run; pending, 'tool:' |
-| power: supply power at typical | <= 1.8 mW | not measured: stops at 4.4 us | extracted core, kit | same run, bench power; pending, 'tool:' |
-| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 6.6 ppm FS (-2 %), 3.9 (+2 %), read from the integrator ramp | extracted core, stand-in | same run, bench standin_conversion |
+| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 21.6 us and 73.9 us | extracted core, kit | same run; pending, 'tool:' |
+| power: supply power at typical | <= 1.8 mW | not measured: stops at 27.1 us | extracted core, kit | same run, bench power; pending, 'tool:' |
+| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 1.83 ppm FS (-2 %), 1.90 (+2 %); from the integrator ramp 1.30 and 4.43 | extracted core, stand-in | same run, bench standin_conversion |
 | standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
-| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 6.8 ppm FS (ff_hot, -2 %); ss_cold 1.2 and 5.6, ff_hot 6.8 and 0.4 (-2 %, +2 %) | extracted core, stand-in | same run |
-| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 5.8 ppm FS (sample 1); the other nine 0.5 to 5.4 | extracted core, stand-in | same run |
-| standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.936 mW: VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer 0.0056 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_conversion at +2 %, over 20 us to 0.9 ms of its own run |
-| startup_frame: frame after a start from the low rail | 0 frame errors | 0 frame errors; M3 of the signal, reference and offset phases after the recovery 2.6 ppm FS | extracted core, stand-in | same run, bench standin_startup |
-| startup_vint_floor: lowest Vint through a start from the low rail (project row) | >= -0.1 V | missed: -0.350 V; in signoff/pending | extracted core, stand-in | same run, bench standin_startup |
-| startup_vint_ceiling: highest Vint through the same start (project row) | <= 3.4 V | 1.901 V | extracted core, stand-in | same run |
-| standin_x_floor: lowest X | >= -0.1 V | -0.029 V (ff_hot) | extracted core, stand-in | same run, bench standin_conversion |
-| standin_vg_floor: lowest VG | >= 0.1 V | 0.144 V (tt) | extracted core, stand-in | same run |
+| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 4.98 ppm FS (ff_hot, -2 %); ss_cold 1.36 and 2.23, ff_hot 4.98 and 1.38 (-2 %, +2 %) | extracted core, stand-in | same run |
+| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 10.09 ppm FS (sample 8); the other nine 0.13 to 8.79 | extracted core, stand-in | same run |
+| standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.937 mW: VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer 0.0068 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_conversion at +2 %, from 60 us to the end of its own run, 300 ns after the frame |
+| startup_frame: first frame after a start by RST_N from the park | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run, bench standin_conversion |
+| startup_vint_floor: lowest Vint through that start and frame (project row) | >= -0.1 V | 0.211 V (tt), 0.215 (ss_cold), 0.262 (ff_hot) | extracted core, stand-in | same run |
+| startup_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.907 V (tt), 1.741 (ss_cold), 2.077 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_frame: first frame after a start by EN (project row) | 0 frame errors | 0 at every corner, +2 % | extracted core, stand-in | same run, bench standin_en_start |
+| startup_en_m3_error: \|M3 error\| of that frame (project row) | <= 500 ppm FS | 5.89 ppm FS (tt), 2.25 (ss_cold), 6.59 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_vint_floor: lowest Vint through the start by EN (project row) | >= -0.1 V | 0.117 V (tt), 0.094 (ss_cold), 0.151 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.901 V (tt), 1.741 (ss_cold), 2.083 (ff_hot) | extracted core, stand-in | same run |
+| standin_x_floor: lowest X | >= -0.1 V | -0.029 V (ff_hot, -2 %) | extracted core, stand-in | same run, bench standin_conversion |
+| standin_vg_floor: lowest VG | >= 0.1 V | 0.151 V (tt, +2 %) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
-| sequencer_bench: testbench failures | 0 | 0 of 12 cases | RTL with the front-end model at tt | same run, `bash tests/sequencer_bench.sh` (Icarus) |
+| sequencer_bench: testbench failures | 0 | 0 of 15 cases | RTL with the front-end model at tt | same run, `bash tests/sequencer_bench.sh` (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | RTL | same run |
 | sequencer_setup_slack: slow cell corner, 5 % derate | >= 0 ns | 23.68 ns | routed netlist | same run, `bash flow/run.sh` |
-| sequencer_hold_slack: fast cell corner, 5 % derate | >= 0 ns | 0.102 ns | routed netlist | same run |
+| sequencer_hold_slack: fast cell corner, 5 % derate | >= 0 ns | 0.098 ns | routed netlist | same run |
 | sequencer_route: routing violations | 0 | 0 | routed netlist | same run |
 
 The planted faults gate_driven_shifter (the level shifter's pull-downs
@@ -85,10 +95,10 @@ merged_input_well (one NWell over the OTA's whole PMOS row) and
 hot_cascode_bias (the feed of the OTA's NMOS cascode-bias diode drawn four
 times too wide, in schematic and layout) were caught in the same runs, by
 rows shifter_rails and sequencer_bench, by the core's LVS and by
-model_m3_error, which the slip moves to 1,549.7 ppm FS at ff_hot with the
+model_m3_error, which the slip moves to 1,524.0 ppm FS at ff_hot with the
 conversion still decoding. strong_iint_mirror (the Iint mirror drawn 4:1)
-was not caught: every interval ends before its sequence and the model's
-conversion stops, which the faults check takes as a crash. It is listed in
+was not caught: the model's conversion sees no OUT edge for 51.2 ms and
+stops, which the faults check takes as a crash. It is listed in
 signoff/pending, and athbridge failures, section 5.4, gives the circuit
 slips tried on the model.
 
@@ -100,8 +110,8 @@ conversion reaches every combination of the MOS corners, -40 and 105 C and
 3.0 and 3.6 V, and the passive corners against the MOS, within 17.4 ppm FS
 on its main figure (athbridge crossings, sections 3 and 4).
 
-The power rows count the sequencer as its synthesised gate netlist (204 kit
-cells, 50 of them flip-flops, from yosys with the typical Liberty file)
+The power rows count the sequencer as its synthesised gate netlist (243 kit
+cells, 61 of them flip-flops, from yosys with the typical Liberty file)
 simulated on transistors with the kit's cell netlists. The whole-circuit deck
 runs the sequencer as a Verilator model and gives the power of VDDA and of
 the VDDD buffers and shifters. benches/logic_power.tcl then runs the gate
@@ -126,8 +136,8 @@ front-end model and porting note are in the athbridge datasheet
 
 On the kit's model cards, the whole-circuit transient stops with 'timestep
 too small' long before a frame ends, at every corner and in every mismatch
-sample (between 4.4 us and 112.2 us of the 1.0 ms needed, on the decks'
-setting). A Newton iterate in a PSP103 device runs away to kV, the model
+sample (between 21.6 us and 80.4 us of the 0.8 to 1.0 ms needed, on the decks'
+setting, in the run of section 2). A Newton iterate in a PSP103 device runs away to kV, the model
 returns NaN, and ngspice 45 retries every smaller step from that NaN. The kit's CMOS HV cards carry the internal
 bulk-resistor network (rbulko, rwello, rjunso, rjundo) on every instance
 since the kit split its CMOS and RF libraries (2025-11-19); before that split,
@@ -234,7 +244,8 @@ records outside CI:
 | `make model-params` | the model bench at tt, whose +2 % parameters become tests/cases/frontend_tt.txt for the sequencer testbench |
 | `make conversion` | the same conversion as `make standin` on the kit's cards; it stops with 'timestep too small', as section 4 says |
 
-Each record leaves its figures in build/records/NAME/spec/values.csv.
+Each record prints its figures as it runs and leaves every run's folder
+under build/records/NAME, with the run's figures in its command.log.
 
 ## 6. Sign-off
 
