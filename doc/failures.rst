@@ -358,6 +358,15 @@ from X to VSS at the ends of the capacitor row now bring C_X to the planned
 and 15.8 ppm FS at tt (``signoff sim signoff/athbridge.toml
 standin_conversion --corner tt``, record ballast_sch).
 
+4.2 VG strap too near Cint A's plate
+------------------------------------
+The Metal5 strap that joins the gap between the Cint halves to Cint B's
+bottom plate (VG) stood 0.3 um from Cint A's bottom plate (VINT) over a run
+of 69 um. Both are wider than 10 um, and the kit's rule M5.f asks 0.6 um
+there. The kit's KLayout deck, run by its run_drc.py with the metal tables,
+reported no error at that gap. The strap now starts 0.7 um from A's plate,
+with the same 162 TopVia1 cuts.
+
 
 5. Front-end model
 ==================

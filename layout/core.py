@@ -470,8 +470,11 @@ for x0 in (CINT_A, CINT_B):
 rect("TopMetal1", vg_landing - 0.82, S_PADS - 0.82, CINT_A + 6.0, S_PADS + 0.82)
 rect("TopMetal1", vg_landing - 0.82, CINT_Y + CINT - 1.0, CINT_A + 6.0, S_PADS + 0.82)
 rect("TopMetal1", CINT_A + CINT - 1.0, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
-rect("Metal5", CINT_A + CINT + 0.9, CINT_Y + 2.0, CINT_B - 0.5, CINT_Y + CINT - 2.0)
-cuts(5, CINT_A + CINT + 0.9, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
+# The Metal5 strap to B's bottom plate starts 0.7 um from A's bottom plate
+# (VINT), which ends 0.6 um past its MIM: both are wider than 10 um and run
+# side by side for 69 um, where the kit's rule M5.f asks 0.6 um.
+rect("Metal5", CINT_A + CINT + 1.3, CINT_Y + 2.0, CINT_B - 0.5, CINT_Y + CINT - 2.0)
+cuts(5, CINT_A + CINT + 1.3, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
 
 # VINT: A's bottom plate and B's top plate
 rect("Metal5", CINT_A + 5.0, VINT_BUS[0], CINT_A + 30.0, CINT_Y - 0.6)
