@@ -128,7 +128,7 @@ valid one. A tester takes an offset, signal and reference phase in a row.
 The table gives every row of the specification over VDDA 3.0 to 3.6 V and
 -40 to 105 C, at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow
 MOS and passives) and ff_hot (3.6 V, 105 C, fast MOS and passives). Every
-figure comes from the CI run of `.ci/run` on commit b73532d, on two cores,
+figure comes from the CI run of `.ci/run` on commit 261a0e3, on two cores,
 which ran `signoff run` on signoff/athbridge.toml and signoff/core.toml.
 "Extracted" means the drawn core's extracted netlist with the other blocks
 as schematics. "Stand-in" marks the derived HV cards on which the
@@ -149,7 +149,7 @@ is read from OUT's edges of the first frame after that start.
    * - M3 error, full conversion (1024 intervals a phase), worst of nine
        imbalances from -2 % to +2 %
      - <= 200 ppm FS (stretch 100)
-     - 3.9, 3.8, 2.9 ppm FS
+     - 3.8, 3.7, 2.8 ppm FS
      - tt, ss_cold, ff_hot
      - model with the OTA's transfer and loop, the capacitances, the taps
        and the slew from the extracted core, and the bias, Iint mirror and
@@ -161,16 +161,16 @@ is read from OUT's edges of the first frame after that start.
      - model, bench model
    * - M3 error, reduced conversion (32 intervals a phase), -2 % and +2 %
      - <= 500 ppm FS
-     - 1.83 and 1.90; 1.36 and 2.23; 4.98 and 1.38 ppm FS
+     - 6.39 and 1.45; 9.74 and 3.07; 14.55 and 3.93 ppm FS
      - tt; ss_cold; ff_hot
      - extracted, stand-in, bench standin_conversion; on the kit's cards
-       the run stops between 21.7 us and 80.4 us
+       the run stops between 21.7 us and 149.4 us
    * - M3 error, reduced conversion, +2 %, ten mismatch samples
      - <= 500 ppm FS
-     - worst 10.09 ppm FS
+     - worst 8.17 ppm FS
      - tt
      - extracted, stand-in, bench standin_conversion; on the kit's cards
-       the runs stop between 21.6 us and 73.9 us
+       the runs stop between 21.6 us and 41.9 us
    * - frame errors of the reduced conversion
      - 0
      - 0
@@ -178,14 +178,14 @@ is read from OUT's edges of the first frame after that start.
      - extracted, stand-in, bench standin_conversion
    * - model against transistors, M3 of the reduced conversion, -2 % and +2 %
      - <= 300 ppm FS
-     - 4.9 and 1.6 ppm FS
+     - 8.6 and 2.1 ppm FS
      - tt
      - model and extracted, stand-in, bench standin_conversion (the model
        runs after the transistor run); on the kit's cards the transistor
        run stops
    * - the same at every corner (project row)
      - <= 50 ppm FS
-     - 4.9 and 1.6; 5.6 and 2.0; 8.0 and 2.8 ppm FS
+     - 8.6 and 2.1; 13.0 and 2.5; 16.0 and 4.3 ppm FS
      - tt; ss_cold; ff_hot
      - model and extracted, stand-in, bench standin_conversion
    * - integrator phase margin with Cint and the sampling load, S2 closed
@@ -216,7 +216,7 @@ is read from OUT's edges of the first frame after that start.
        its own run, with the sequencer's windows run after it
    * - lowest X and lowest VG over the conversion
      - >= -0.1 V, >= 0.1 V
-     - -0.029 V (ff_hot), 0.151 V (tt)
+     - -0.029 V (ff_hot), 0.148 V (ss_cold)
      - all
      - extracted, stand-in, bench standin_conversion
    * - frame errors of the first frame after a start by RST_N and by EN
@@ -227,18 +227,18 @@ is read from OUT's edges of the first frame after that start.
        standin_en_start (+2 %)
    * - M3 error of the first frame after a start by EN, +2 % (project row)
      - <= 500 ppm FS
-     - 5.89, 2.25, 6.59 ppm FS
+     - 5.82, 1.00, 4.88 ppm FS
      - tt, ss_cold, ff_hot
      - extracted, stand-in, bench standin_en_start
    * - lowest and highest Vint through a start by RST_N and its first
        frame (project rows)
      - >= -0.1 V, <= 3.4 V
-     - 0.211 V (tt), 2.077 V (ff_hot)
+     - 0.208 V (tt), 2.078 V (ff_hot)
      - all
      - extracted, stand-in, bench standin_conversion
    * - the same through a start by EN (project rows)
      - >= -0.1 V, <= 3.4 V
-     - 0.094 V (ss_cold), 2.083 V (ff_hot)
+     - 0.094 V (ss_cold), 2.078 V (ff_hot)
      - all
      - extracted, stand-in, bench standin_en_start
    * - released park switch's current into VG (project row)
@@ -275,7 +275,7 @@ The next table gives figures of the same run that no row holds.
      - 0.451
      - 0.542
    * - C_X, Cint (pF), extracted
-     - 22.74, 16.05
+     - 22.74, 16.04
      - 24.99, 17.64
      - 20.50, 14.45
    * - OTA loop with S2 closed, extracted core: DC gain (dB), unity gain
@@ -289,9 +289,9 @@ The next table gives figures of the same run that no row holds.
      - 73.5
    * - comparator delay over every trip of the stand-in conversion,
        minimum, median and maximum (ns), -2 %
-     - -19.8, 18.5, 42.3
-     - -18.0, 24.6, 42.3
-     - -29.8, 13.2, 35.8
+     - -18.4, 16.6, 43.2
+     - -18.7, 22.0, 45.6
+     - -25.9, 16.9, 33.7
    * - integrator slew, 11 pC packet (V/us)
      - 6.46
      - 5.80
@@ -305,7 +305,7 @@ The next table gives figures of the same run that no row holds.
      - not run
      - not run
 
-The model's error is largest at -2 % at every corner (2.9 to 3.9 ppm FS),
+The model's error is largest at -2 % at every corner (2.8 to 3.8 ppm FS),
 and it comes from the change of the OTA's gain over the integrator's swing
 (athbridge failures, section 5.8). The comparator delays are measured over
 every trip of the run, from Vint falling through VTH to the trip. Only the
@@ -313,7 +313,7 @@ trips that end a phase are taken on steps of 0.35 ns (README, section 4).
 The others are on the decks' 50 ns step limit, where a negative delay is a
 trip taken before the crossing within the hysteresis band, which is the
 simulator's (athbridge failures, sections 3.11 and 3.12). In the ten
-mismatch samples the median delay ranges from -230.9 to 150.3 ns, the
+mismatch samples the median delay ranges from -228.3 to 147.9 ns, the
 comparator's offset under mismatch, which is the same at every trip and
 cancels.
 
@@ -372,10 +372,11 @@ move only while S1 or S2 holds X, so their injection never reaches Cint.
        next trip
 
 The sequence and the sample need 22 clocks (5.5 us). The shortest mean
-interval of a phase over the range is 7.39 us, in the signal phase at
-ff_hot, -2 % (model bench). When a sequence ends with the latch already set,
-the next interval starts at once, so an integrator that starts below the
-threshold is pumped up by back-to-back dumps.
+interval of a phase over the range is 7.40 us, in the signal phase at
+ff_hot, -2 % (model bench of the run in section 4). When a sequence ends
+with the latch already set, the next interval starts at once, so an
+integrator that starts below the threshold is pumped up by back-to-back
+dumps.
 
 6.1 Start
 ---------

@@ -97,8 +97,10 @@ core. Every figure comes from the extracted layout.
 4. Extracted loads
 ==================
 
-The table gives the extracted capacitance of the analog nodes, read from
-build/extracted/core.spice by tcl/netlist.tcl.
+The table gives the extracted capacitance of the analog nodes, read by
+tcl/netlist.tcl from build/signoff/core/netlists/core.spice, the netlist
+that ``signoff run signoff/core.toml`` extracted in the CI run of commit
+261a0e3.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +113,11 @@ build/extracted/core.spice by tcl/netlist.tcl.
      - 242 fF
      - 183 fF to VSS (mostly the shield), 12.1 to 15.5 fF to each of L1 to L4
    * - VG
-     - 109 fF
-     - 56 fF to VSS, 39 fF to VINT
+     - 106 fF
+     - 58 fF to VSS, 33 fF to VINT
    * - VINT
-     - 126 fF
-     - 70 fF to VSS, 39 fF to VG
+     - 124 fF
+     - 73 fF to VSS, 33 fF to VG
    * - L1 to L4
      - 141 to 190 fF
      - 64 to 66 fF between neighbouring L tracks

@@ -1126,3 +1126,23 @@ sequencer cases passed. Every figure that the run of commit d356067 gave
 above is the same here. On this machine a stand-in conversion takes about
 550 CPU s, against the 300 s of the budget in section 6.2, so the spec
 group does not fit 110 minutes on two cores.
+
+``.ci/run`` on commit 261a0e3, in a fresh clone with nothing beside it and
+an empty HOME, held with ``taskset -c 0,1``, exited 0 in 6,018 s (100.3
+minutes): 5,667 s in the spec group of athbridge, 304 s in its faults
+group and about a minute for the core. ``make settings`` ran on cores 2 to
+7 for the first 46 minutes of it, and nothing else ran after that. The
+stand-in conversions took 338 to 523 s of CPU each, and all ngspice runs
+of the spec group took 8,874 s. The run ended SIGNOFF OPEN athbridge, with
+the six 'tool:' rows and strong_iint_mirror open, and SIGNOFF PASS core;
+142 Tcl cases and 15 sequencer cases passed. Its figures are those of
+README section 2 and athbridge datasheet, section 4. The run of commit
+ad550cf, the same circuit with the sequencer testbench's front-end
+parameters from before their regeneration, gave the same figures in every
+run folder of the spec group, in the core's rows and in every fault, in
+5,136 s, with the records of README section 5 on cores 2 to 7 throughout;
+its stand-in conversions took 273 to 498 s of CPU and its ngspice runs
+7,525 s. Both runs fitted 110
+minutes on two cores, where the run of commit b73532d took 146.0: the CPU
+time of the same decks has differed by a factor of two between runs here,
+so the margin to 110 minutes is not assured.

@@ -37,7 +37,7 @@ PARK -- park_switch across Cint (VG = VINT = VCM while parked)
 The table gives every row of the specification and of the project's own
 configurations, with the figure, where it comes from and the run that made
 it. Every figure is from the CI run of `.ci/run` on a fresh clone of commit
-b73532d, with nothing beside the clone and an empty HOME, held to two cores
+261a0e3, with nothing beside the clone and an empty HOME, held to two cores
 with taskset, which ran `signoff run` whole on signoff/athbridge.toml and
 signoff/core.toml (athbridge performance, section 10). The core (divider,
 tap matrix, sampling capacitors, their switches, the park switch and the
@@ -53,35 +53,35 @@ a start. Unmet rows are listed in signoff/pending with their reasons.
 |---|---|---|---|---|
 | integrator_pm: phase margin, worse of S2 closed and open | >= 55 deg | 78.7 deg (tt), 78.8 (ss_cold), 78.4 (ff_hot) | schematic with extracted wiring loads, kit | `signoff run signoff/athbridge.toml`, bench integrator |
 | core_integrator_pm: the same on the drawn core | >= 55 deg | 75.8 deg (tt), 76.0 (ss_cold), 75.2 (ff_hot) | extracted core, kit | `signoff run signoff/core.toml`, bench core_loop |
-| core DRC and LVS | 0 errors, match | 0 errors; 122 devices and 44 ports match; 74,616 um2, 2,017 fF of wiring | layout | same run |
+| core DRC and LVS | 0 errors, match | 0 errors; 122 devices and 44 ports match; 74,616 um2, 2,011 fF of wiring | layout | same run |
 | core_shielding: X or VG to a bus or another control line | <= 10 aF | 6.7 aF (VG to PARK); VG to S1 2.9 aF; 0 to every bus and control line but S1, S2 and PARK | extracted core | same run, bench core_coupling |
 | core_park_leak: released park switch into VG (project row) | <= 25 fA | 0.084 fA (tt), 0.0056 (ss_cold), 2.84 (ff_hot) | extracted core | same run, bench park_leak |
 | noise: thermal noise referred to Vout, one 1024-interval phase | <= 2 uV rms | 1.13 uV rms (kT/C 0.48, OTA and VCM 1.03), an estimate from .noise. Iint's noise is not included | schematic, kit | `signoff run signoff/athbridge.toml`, bench noise |
-| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %, at -2 % at every corner: 3.9 ppm FS (tt), 3.8 (ss_cold), 2.9 (ff_hot) | model; the OTA's static transfer and loop, the capacitances, the taps and the slew from the extracted core, bias, Iint mirror and comparator from their schematics, kit | same run, bench model |
+| model_m3_error: full conversion on the model, 1024 intervals a phase | <= 200 ppm FS | worst over nine imbalances from -2 % to +2 %, at -2 % at every corner: 3.8 ppm FS (tt), 3.7 (ss_cold), 2.8 (ff_hot) | model; the OTA's static transfer and loop, the capacitances, the taps and the slew from the extracted core, bias, Iint mirror and comparator from their schematics, kit | same run, bench model |
 | model_m3_error_stretch (stretch) | <= 100 ppm FS | met, as model_m3_error | model | same run |
 | conversion_time (stretch): longest full conversion of the range | <= 40 ms | 28.7 ms (tt), 32.0 (ss_cold), 28.5 (ff_hot), all at +2 % | model | same run |
-| model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops at 21.7 us (-2 %) and 27.1 us (+2 %) | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
-| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 4.9 ppm FS (-2 %), 1.6 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
-| standin_model_corners: the same at every corner (project row) | <= 50 ppm FS | 4.9 and 1.6 (tt), 5.6 and 2.0 (ss_cold), 8.0 and 2.8 (ff_hot), at -2 % and +2 % | model and extracted core, stand-in | same run |
-| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 21.7 us (-2 %) and 27.1 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
-| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops at 41.1 us at ss_cold and at 32.6 us and 80.4 us at ff_hot | extracted core, kit | same run; pending, 'tool:' |
+| model_agreement: model against transistors, reduced conversion at tt | <= 300 ppm FS | not measured: the transistor run on the kit's cards stops at 21.7 us (-2 %) and 41.9 us (+2 %) | model and extracted core, kit | same run, bench agreement; pending, 'tool:' |
+| standin_model_agreement: stand-in for model_agreement | <= 300 ppm FS | 8.6 ppm FS (-2 %), 2.1 (+2 %) | model and extracted core, stand-in | same run, bench standin_conversion (the model after the transistor run) |
+| standin_model_corners: the same at every corner (project row) | <= 50 ppm FS | 8.6 and 2.1 (tt), 13.0 and 2.5 (ss_cold), 16.0 and 4.3 (ff_hot), at -2 % and +2 % | model and extracted core, stand-in | same run |
+| function_tt: reduced conversion, \|M3 error\|, tt | <= 500 ppm FS | not measured: stops at 21.7 us (-2 %) and 41.9 us (+2 %) | extracted core, kit | same run, bench conversion; pending, 'tool:' |
+| function: the reduced conversion decodes, every corner | 0 frame errors | not measured: stops at 100.7 us (-2 %) and 128.9 us (+2 %) at ss_cold and at 149.4 us and 55.7 us at ff_hot | extracted core, kit | same run; pending, 'tool:' |
 | reduced_m3_error: every corner | <= 500 ppm FS | not measured, as function | extracted core, kit | same run; pending, 'tool:' |
-| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 21.6 us and 73.9 us | extracted core, kit | same run; pending, 'tool:' |
-| power: supply power at typical | <= 1.8 mW | not measured: stops at 27.1 us | extracted core, kit | same run, bench power; pending, 'tool:' |
-| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 1.83 ppm FS (-2 %), 1.90 (+2 %); from the integrator ramp 1.30 and 4.43 | extracted core, stand-in | same run, bench standin_conversion |
+| mismatch_m3_error: ten samples at tt, +2 % | <= 500 ppm FS | not measured: stops between 21.6 us and 41.9 us | extracted core, kit | same run; pending, 'tool:' |
+| power: supply power at typical | <= 1.8 mW | not measured: stops at 41.9 us | extracted core, kit | same run, bench power; pending, 'tool:' |
+| standin_function_tt: stand-in for function_tt | <= 500 ppm FS | 6.39 ppm FS (-2 %), 1.45 (+2 %); from the integrator ramp 8.49 and 1.80 | extracted core, stand-in | same run, bench standin_conversion |
 | standin_function: stand-in for function | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run |
-| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 4.98 ppm FS (ff_hot, -2 %); ss_cold 1.36 and 2.23, ff_hot 4.98 and 1.38 (-2 %, +2 %) | extracted core, stand-in | same run |
-| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 10.09 ppm FS (sample 8); the other nine 0.13 to 8.79 | extracted core, stand-in | same run |
+| standin_reduced_m3_error: stand-in for reduced_m3_error | <= 500 ppm FS | worst 14.55 ppm FS (ff_hot, -2 %); ss_cold 9.74 and 3.07, ff_hot 14.55 and 3.93 (-2 %, +2 %) | extracted core, stand-in | same run |
+| standin_mismatch_m3_error: stand-in for mismatch_m3_error | <= 500 ppm FS | worst 8.17 ppm FS (sample 8); the other nine 0.48 to 7.91 | extracted core, stand-in | same run |
 | standin_power: stand-in for power, sequencer included | <= 1.8 mW | 0.937 mW: VDDA 0.930, VDDD buffers and shifters 0.0001, sequencer 0.0068 | extracted core, stand-in; sequencer as kit cells on transistors, kit | same run, bench standin_conversion at +2 %, from 60 us to the end of its own run, 300 ns after the frame |
 | startup_frame: first frame after a start by RST_N from the park | 0 frame errors | 0 at every corner, both ends | extracted core, stand-in | same run, bench standin_conversion |
-| startup_vint_floor: lowest Vint through that start and frame (project row) | >= -0.1 V | 0.211 V (tt), 0.215 (ss_cold), 0.262 (ff_hot) | extracted core, stand-in | same run |
-| startup_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.907 V (tt), 1.741 (ss_cold), 2.077 (ff_hot) | extracted core, stand-in | same run |
+| startup_vint_floor: lowest Vint through that start and frame (project row) | >= -0.1 V | 0.208 V (tt), 0.215 (ss_cold), 0.262 (ff_hot) | extracted core, stand-in | same run |
+| startup_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.903 V (tt), 1.742 (ss_cold), 2.078 (ff_hot) | extracted core, stand-in | same run |
 | startup_en_frame: first frame after a start by EN (project row) | 0 frame errors | 0 at every corner, +2 % | extracted core, stand-in | same run, bench standin_en_start |
-| startup_en_m3_error: \|M3 error\| of that frame (project row) | <= 500 ppm FS | 5.89 ppm FS (tt), 2.25 (ss_cold), 6.59 (ff_hot) | extracted core, stand-in | same run |
-| startup_en_vint_floor: lowest Vint through the start by EN (project row) | >= -0.1 V | 0.117 V (tt), 0.094 (ss_cold), 0.151 (ff_hot) | extracted core, stand-in | same run |
-| startup_en_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.901 V (tt), 1.741 (ss_cold), 2.083 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_m3_error: \|M3 error\| of that frame (project row) | <= 500 ppm FS | 5.82 ppm FS (tt), 1.00 (ss_cold), 4.88 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_vint_floor: lowest Vint through the start by EN (project row) | >= -0.1 V | 0.117 V (tt), 0.094 (ss_cold), 0.160 (ff_hot) | extracted core, stand-in | same run |
+| startup_en_vint_ceiling: highest Vint through the same (project row) | <= 3.4 V | 1.904 V (tt), 1.739 (ss_cold), 2.078 (ff_hot) | extracted core, stand-in | same run |
 | standin_x_floor: lowest X | >= -0.1 V | -0.029 V (ff_hot, -2 %) | extracted core, stand-in | same run, bench standin_conversion |
-| standin_vg_floor: lowest VG | >= 0.1 V | 0.151 V (tt, +2 %) | extracted core, stand-in | same run |
+| standin_vg_floor: lowest VG | >= 0.1 V | 0.148 V (ss_cold, -2 %) | extracted core, stand-in | same run |
 | shifter_rails: level-shifter outputs beyond the rails | <= 50 mV | 6.2 mV (tt), 4.3 (ss_cold), 7.6 (ff_hot) | schematic, kit | same run, bench level_shifter |
 | sequencer_bench: testbench failures | 0 | 0 of 15 cases | RTL with the front-end model at tt | same run, `bash tests/sequencer_bench.sh` (Icarus) |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | RTL | same run |
@@ -95,7 +95,7 @@ merged_input_well (one NWell over the OTA's whole PMOS row) and
 hot_cascode_bias (the feed of the OTA's NMOS cascode-bias diode drawn four
 times too wide, in schematic and layout) were caught in the same runs, by
 rows shifter_rails and sequencer_bench, by the core's LVS and by
-model_m3_error, which the slip moves to 1,524.0 ppm FS at ff_hot with the
+model_m3_error, which the slip moves to 1,513.1 ppm FS at ff_hot with the
 conversion still decoding. strong_iint_mirror (the Iint mirror drawn 4:1)
 was not caught: the model's conversion sees no OUT edge for 51.2 ms and
 stops, which the faults check takes as a crash. It is listed in
@@ -136,7 +136,7 @@ front-end model and porting note are in the athbridge datasheet
 
 On the kit's model cards, the whole-circuit transient stops with 'timestep
 too small' long before a frame ends, at every corner and in every mismatch
-sample (between 21.6 us and 80.4 us of the 0.8 to 1.0 ms needed, on the decks'
+sample (between 21.6 us and 149.4 us of the 0.8 to 1.0 ms needed, on the decks'
 setting, in the run of section 2). A Newton iterate in a PSP103 device runs away to kV, the model
 returns NaN, and ngspice 45 retries every smaller step from that NaN. The kit's CMOS HV cards carry the internal
 bulk-resistor network (rbulko, rwello, rjunso, rjundo) on every instance
