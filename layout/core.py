@@ -472,9 +472,11 @@ rect("TopMetal1", vg_landing - 0.82, CINT_Y + CINT - 1.0, CINT_A + 6.0, S_PADS +
 rect("TopMetal1", CINT_A + CINT - 1.0, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
 # The Metal5 strap to B's bottom plate starts 0.7 um from A's bottom plate
 # (VINT), which ends 0.6 um past its MIM: both are wider than 10 um and run
-# side by side for 69 um, where the kit's rule M5.f asks 0.6 um.
-rect("Metal5", CINT_A + CINT + 1.3, CINT_Y + 2.0, CINT_B - 0.5, CINT_Y + CINT - 2.0)
-cuts(5, CINT_A + CINT + 1.3, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
+# side by side for 69 um, where the kit's rule M5.f asks 0.6 um. Its cuts
+# start with it.
+strap_x = CINT_A + CINT + 1.3
+rect("Metal5", strap_x, CINT_Y + 2.0, CINT_B - 0.5, CINT_Y + CINT - 2.0)
+cuts(5, strap_x, CINT_Y + 2.0, CINT_A + CINT + 3.5, CINT_Y + CINT - 2.0)
 
 # VINT: A's bottom plate and B's top plate
 rect("Metal5", CINT_A + 5.0, VINT_BUS[0], CINT_A + 30.0, CINT_Y - 0.6)
