@@ -1142,7 +1142,6 @@ parameters from before their regeneration, gave the same figures in every
 run folder of the spec group, in the core's rows and in every fault, in
 5,136 s, with the records of README section 5 on cores 2 to 7 throughout;
 its stand-in conversions took 273 to 498 s of CPU and its ngspice runs
-7,525 s. Both runs fitted 110
-minutes on two cores, where the run of commit b73532d took 146.0: the CPU
-time of the same decks has differed by a factor of two between runs here,
-so the margin to 110 minutes is not assured.
+7,525 s. Both runs fitted 110 minutes on two cores, where the run of commit
+b73532d took 146.0: the CPU time of the same decks has differed by a factor
+of two between runs here, so the margin to 110 minutes is not assured.
